@@ -1,0 +1,43 @@
+jujrc start-up under a supply ramp with en tied high
+* ------------------------------------------------------------------------------
+* startup.sp  bias settling and first clock after power-up
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/jujrc.spice
+
+* ------------------------------------------------------------------------------
+* Supply ramp, 0 to vdd in 1 us from 0.5 us
+* ------------------------------------------------------------------------------
+
+vsupply  vdd  0  pwl(0 0 0.5u 0 1.5u {vdd})
+vref     vref_src 0  0.6
+rref     vref_src vref 1k
+
+* en tied high, low range, code 16
+vrange_n range_n  0  pwl(0 0 0.5u 0 1.5u {vdd})
+vtrim4_n trim4_n  0  0
+vtrim_n  trim_n   0  pwl(0 0 0.5u 0 1.5u {vdd})
+xrange   range_n  0 0 vdd vdd range  sky130_fd_sc_hd__inv_1
+xtrim4   trim4_n  0 0 vdd vdd trim4  sky130_fd_sc_hd__inv_1
+xtrim3   trim_n   0 0 vdd vdd trim3  sky130_fd_sc_hd__inv_1
+xtrim2   trim_n   0 0 vdd vdd trim2  sky130_fd_sc_hd__inv_1
+xtrim1   trim_n   0 0 vdd vdd trim1  sky130_fd_sc_hd__inv_1
+xtrim0   trim_n   0 0 vdd vdd trim0  sky130_fd_sc_hd__inv_1
+
+xdut     vdd 0 vref vdd range trim4 trim3 trim2 trim1 trim0 clk  jujrc
+
+xroot    clk 0 0 vdd vdd clk_root  sky130_fd_sc_hd__clkbuf_16
+xflop1   clk 0 0 0 vdd vdd q1      sky130_fd_sc_hd__dfxtp_1
+xflop2   clk 0 0 0 vdd vdd q2      sky130_fd_sc_hd__dfxtp_1
+xflop3   clk 0 0 0 vdd vdd q3      sky130_fd_sc_hd__dfxtp_1
+xflop4   clk 0 0 0 vdd vdd q4      sky130_fd_sc_hd__dfxtp_1
+cwire    clk 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(vdd) v(clk) v(xdut.fb)
+tran 0.2n 14u 0 1n uic
+wrdata startup.txt v(vdd) v(clk) v(xdut.fb)
+.endc
+.end
