@@ -70,7 +70,7 @@ ac dec 40 1k 10g
 let loop = -v(fb)/v(fb_ota)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
-meas ac dc_gain_db find loop_db at=1k
+meas ac gain_1khz_db find loop_db at=1k
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_deg when loop_db=0 fall=1
 let pm_deg = 180 + phase_at_ugf
@@ -78,6 +78,6 @@ let ugf_mhz = ugf/1e6
 meas ac f180 when loop_deg=-180 fall=1
 meas ac gain_at_180 find loop_db when loop_deg=-180 fall=1
 let gm_db = -gain_at_180
-print pm_deg ugf_mhz gm_db dc_gain_db
+print pm_deg ugf_mhz gm_db gain_1khz_db
 .endc
 .end

@@ -19,8 +19,8 @@ set units      65.7
 set max_codes  6
 set settle_tol 0.001
 switch -- $range {
-    low  { set target 2e6;  set range_level 0; set step_max 0.25n; set period_guess 500e-9 }
-    high { set target 16e6; set range_level 1; set step_max 0.1n;  set period_guess 62.5e-9 }
+    low  { set target 2e6;  set range_level 0; set step_max 0.25n; set period_guess 500e-9; set start 2.5e-6 }
+    high { set target 16e6; set range_level 1; set step_max 0.1n;  set period_guess 62.5e-9; set start 1.5e-6 }
     default { puts stderr "usage: trim.tcl low|high"; exit 2 }
 }
 
@@ -168,7 +168,8 @@ proc set_code {code} {
 
 puts $ng "let marker = 7"
 send "set num_threads=1"
-set witness "@m.xdut.xvtoi.xmmc.msky130_fd_pr__pfet_01v8\[vth\]"
+# mismatch witness: the OTA bias diode, whose bias does not move with the code
+set witness "@m.xdut.xota.xmb2.msky130_fd_pr__pfet_01v8\[vth\]"
 set supply 1.8
 set level 1.8
 
@@ -177,7 +178,7 @@ set level 1.8
 # ------------------------------------------------------------------------------
 
 send "option temp=27"
-set now 2.5e-6
+set now $start
 send "stop when time > $now"
 send "tran 0.2n 400u 0 $step_max"
 set before [value $witness]
@@ -220,7 +221,7 @@ send "alter vlogic dc=$supply"
 send "alter @ven_n\[pwl\] = \[ 0 $supply 0.2u $supply 0.201u 0 \]"
 send "alter vrange_n dc=[expr {$range_level ? 0 : $supply}]"
 send "option temp=$corner_t"
-set now 2.5e-6
+set now $start
 send "delete all"
 send "stop when time > $now"
 send "tran 0.2n 400u 0 $step_max"
