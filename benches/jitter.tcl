@@ -13,8 +13,8 @@ set env(PYTHONPATH) [file join $root python]
 set python  [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 
 switch -- $range {
-    low  { set range_level 0; set settle 5e-6;   set stop 6.8e-6; set step_max 0.25n }
-    high { set range_level 1; set settle 2.5e-6; set stop 2.8e-6; set step_max 0.1n }
+    low  { set range_level 0; set settle 5e-6;   set stop 7.6e-6; set step_max 0.25n }
+    high { set range_level 1; set settle 2.5e-6; set stop 2.9e-6; set step_max 0.1n }
     default { puts stderr "usage: jitter.tcl low|high"; exit 2 }
 }
 set crossings 3
@@ -101,11 +101,17 @@ xcomp    vdd_dut 0 en vbp range vref ramp trip jujrc_comp
 ctrip    trip 0 15f
 .control
 set num_threads=1
-dc vramp 0.5 0.7 0.2m
+* Each sweep point needs gmin stepping at the cold and hot corners, so the
+* trip point is found in three short sweeps rather than one fine one.
+dc vramp 0.5 0.7 2m
 meas dc coarse when v(trip)=$half cross=1
-let low = coarse - 1m
-let high = coarse + 1m
-dc vramp \$&low \$&high 1u
+let low = coarse - 2m
+let high = coarse + 2m
+dc vramp \$&low \$&high 40u
+meas dc middle when v(trip)=$half cross=1
+let low = middle - 40u
+let high = middle + 40u
+dc vramp \$&low \$&high 0.5u
 meas dc fine when v(trip)=$half cross=1
 alter vramp dc=\$&fine
 op

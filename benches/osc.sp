@@ -55,7 +55,7 @@ save v(clk) v(en) i(vdut) v(xdut.ramp_a) v(xdut.ramp_b) @m.xdut.xvtoi.xmmc.msky1
 
 * The high range needs a five times finer step for the same accuracy: a
 * 0.5 ns step moved its period by 0.8 % and scattered it by 0.2 % rms.
-tran 0.1n 10.5u 0 0.5n
+tran 0.1n 12u 0 0.5n
 let master = @m.xdut.xvtoi.xmmc.msky130_fd_pr__pfet_01v8[id]
 wrdata osc_low.txt v(clk) v(en) i(vdut) master v(xdut.ramp_a) v(xdut.ramp_b)
 

@@ -145,7 +145,11 @@ proc settle {} {
         send "stop when time > $now"
         send "resume"
         set found [recent $now $period]
-        if {$found eq {}} continue
+        if {$found eq {}} {
+            # three whole periods did not fit: the clock is slower than guessed
+            set period [expr {1.3 * $period}]
+            continue
+        }
         lassign $found p1 p2
         set period $p2
         if {abs($p2 - $p1) <= $settle_tol * $p1} { return $found }

@@ -33,15 +33,17 @@ The table lists the ten findings in the order in which they were raised.
      - The switched gates sit on vbpsw, made by its own diode-connected pfet
        branch (8 master units, 16 more in the high range) fed by nfet sinks
        from a copy of the master. The master and every static copy stay on vbp.
-     - osc bench, master_shift_pct at every corner, code 16 only. The run at
-       code 0 and 31 does not exist yet. trim_high at every corner.
+     - osc bench, master_shift_pct at every corner, code 16 only (0.10 % at
+       tt, 0.29 % at ss_cold, 0.22 % at ff_hot). The run at code 0 and 31
+       does not exist yet.
+       trim_high at every corner.
    * - DR2
      - A linear 0.70 to 1.30 R0 string leaves ff_hot fast and ss_cold slow
        outside the trim range.
      - Serious
      - The string spans 34.7 to 65.7 units of one res_high_po segment, that is
-       0.74 to 1.40 R0 in steps of 0.0213 R0, with code 16 centred at 27 C
-       (2.02 MHz and 16.16 MHz at tt).
+       0.74 to 1.40 R0 in steps of 0.0213 R0. At tt code 16 gives 1.92 MHz
+       and 15.08 MHz, so both ranges trim a few codes above the centre.
      - trim_low and trim_high print the chosen code at every corner and
        sample. The trim-range record at the crossings does not exist yet.
    * - DR3
@@ -116,7 +118,11 @@ The table lists the ten findings in the order in which they were raised.
 The comparator delay is 2.3 to 2.6 ns in the high range, above the 1.5 ns
 block target, so td plus tg exceeds the 2.5 ns of the high-range budget. The
 period is trimmed at 27 C, so only its drift over supply and temperature
-reaches the frequency rows; the corner runs decide whether it matters. The
+should reach the frequency rows. The corner runs show that it matters in the
+high range: because about 5 ns of each half period does not scale with R, the
+whole trim span moves the high-range frequency by only about 1.2 rather than
+1.9, and no leg width puts both the ss_cold and the ff_hot samples inside the
+limits (failure log, section 2.1). The
 gate-bias driver reaches 99 % of the source current about 4 ns after the
 phase edge rather than 2 ns, for the same reason: its sink is a fixed current.
 Both are recorded in the failure log.

@@ -129,6 +129,67 @@ i(vdd) in the latch bench. Fix: gear integration there.
 2 Attempts at missed rows
 =========================
 
-No row of the specification was missed at the typical corner in the first
-cut. Rows that are still pending are listed in signoff/pending with their
-reasons.
+2.1 f_high_trimmed at ff_hot
+----------------------------
+
+At ff_hot the high range needs more string than code 0 gives. The fixed part
+of each half period (comparator delay about 2.3 ns, ramp-start loss about 2 ns
+and latch delay about 0.8 ns) does not scale with R, so a 1.32 step in R from
+code 16 to code 0 moves the high-range frequency by only about 1.2, while the
+RC corner alone moves it by about 1.3.
+
+**Attempt 1.** Ramp capacitors 2.14 pF, high-range legs W=1, L=0.5, nfet
+mirror units W=2, L=2. Code 0 was chosen for ff_hot samples, which then ran at
+16.8 to 18.5 MHz; 4 of the 15 samples were above 17.28 MHz (full run 1,
+`signoff run signoff/jujrc.toml`).
+
+**Attempt 2.** Capacitors 2.25 pF to move the corners into the trim span, nfet
+mirror units W=1.5, L=6 and a two-unit reference copy to cut the mismatch of the
+bias chain, high-range legs W=1.1, L=0.5 to restore the current. ff_hot gave
+16.6 to 18.0 MHz at code 0, 4 of 5 samples above the limit (`signoff sim ...
+trim_high --corner ff_hot`). A first try with legs W=1.4, L=0.7 dropped the
+high range to 11.9 MHz at code 16, because the longer legs carry less current
+at the master's gate voltage.
+
+**Attempt 3.** High-range legs W=0.9, L=0.5, so that the typical part trims
+near code 20 and the ff_hot part keeps codes in hand; the ss_cold part then
+needs codes near 31. ff_hot gave 16.07 to 16.69 MHz, all 5 samples inside
+(`signoff sim signoff/jujrc.toml trim_high --corner ff_hot`). The whole-corner
+result is in the README results table.
+
+**Attempt 4.** High-range legs W=0.95, L=0.5, a compromise between attempts 2
+and 3, with the reference filter of section 2.2 in place. ss_cold chose code 31
+for every sample and gave 14.21 to 15.47 MHz, 2 of 5 samples below 14.72 MHz
+(`signoff sim signoff/jujrc.toml trim_high --corner ss_cold`). ff_hot chose
+codes 0 to 3 and gave 16.42 to 17.29 MHz, 1 of 5 samples above 17.28 MHz
+(`signoff sim signoff/jujrc.toml trim_high --corner ff_hot`).
+
+These runs show more than a short trim span. The ff_hot samples trim to
+16 MHz at 27 C with codes to spare and still rise by up to 8 % at 85 C and
+1.9 V, so the high range drifts with temperature far more than the low range
+does. The low-range legs repeat the master's W=6, L=1.2 unit, while the
+high-range legs are W=0.95, L=0.5 to keep their gate charge small, and a
+mirror of unequal lengths follows neither temperature nor process. The next
+attempt must give the high-range legs the master's length (in narrower units
+repeated, so that the gate charge per ampere grows only with L squared) or
+cut the fixed part of the half period. The row stays open with this attempt
+as its best figure.
+
+2.2 jitter_low at tt
+--------------------
+
+**Attempt 1.** First cut with nfet mirror units W=1.5, L=6 and 2.25 pF ramp
+capacitors. The estimate was 417.7 ps at tt against 400 ps, made of a
+comparator term of 137.6 ps and a charging-source term of 184 ps for each
+half, and 17.6 ps of kT/C (`signoff sim signoff/jujrc.toml jitter_low --corner
+tt`). The .noise contributors of the source term were the OTA mirror, the
+low-range legs, the reference copy and the master, all mainly thermal.
+
+**Attempt 2.** The sinks of the gate-bias driver take their gate voltage from
+the reference copy through a 110 kOhm res_high_po and a 3.4 pF nfet gate
+capacitor, a pole at 430 kHz, so noise of the OTA, the master and the
+reference copy above it no longer reaches vbpsw. The source term fell to
+140.5 ps and the estimate to 342.7 ps at tt, 389.3 ps at ss_cold and
+291.5 ps at ff_hot, every corner inside the limit (`signoff sim
+signoff/jujrc.toml jitter_low --corner tt`, then ss_cold and ff_hot). The
+settling time after a supply ramp rose from 0.38 to 0.85 us at tt.

@@ -23,7 +23,7 @@ def window(time, columns, start, length):
 
 def main(run, target):
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100)
-    for axis, (title, name, start, length) in zip(axes, (("low range", "low", 9.0e-6, 1.5e-6),
+    for axis, (title, name, start, length) in zip(axes, (("low range", "low", 10.0e-6, 1.5e-6),
                                                            ("high range", "high", 3.8e-6, 0.19e-6))):
         time, columns = clock.read_waveform(f"{run}/osc_{name}.txt", NAMES)
         t, c = window(time, columns, start, length)

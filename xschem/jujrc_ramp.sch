@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l102 lab=ga}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l104 lab=vdd}
 T {low-range legs: master units, 5 uA} 60 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=Mha[14:0] W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=Mha[14:0] W=0.95 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l105 lab=na}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l106 lab=ha}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l108 lab=vdd}
-T {high-range legs: short L for little gate charge} 60 105 0 0 0.2 0.2 {}
+T {high-range legs: short L for little gate charge, 15 of them for 8.5 x} 60 105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Mca W=15 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l109 lab=ramp_a}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l110 lab=vbc}
@@ -86,10 +86,10 @@ C {devices/lab_pin.sym} -20 1350 0 0 {name=l138 lab=rst_a}
 C {devices/lab_pin.sym} 20 1380 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l140 lab=vss}
 T {reset: 250 Ohm into 2 pF} 60 1305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=Ca[3:0] W=16.25 L=16.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=Ca[3:0] W=16.65 L=16.65 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l141 lab=ramp_a}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l142 lab=vss}
-T {four 0.54 pF units, common centroid; 2.14 pF centres code 16} 60 1455 0 0 0.2 0.2 {}
+T {four 0.56 pF units, common centroid; 2.25 pF centres the corners in the trim span} 60 1455 0 0 0.2 0.2 {}
 
 T {Half B} 700 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mlb[1:0] W=6 L=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -98,12 +98,12 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l202 lab=gb}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l203 lab=vdd}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l204 lab=vdd}
 T {low-range legs: master units, 5 uA} 760 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 150 0 0 {name=Mhb[14:0] W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 150 0 0 {name=Mhb[14:0] W=0.95 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 180 0 1 {name=l205 lab=nb}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l206 lab=hb}
 C {devices/lab_pin.sym} 720 120 0 1 {name=l207 lab=vdd}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l208 lab=vdd}
-T {high-range legs: short L for little gate charge} 760 105 0 0 0.2 0.2 {}
+T {high-range legs: short L for little gate charge, 15 of them for 8.5 x} 760 105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=Mcb W=15 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l209 lab=ramp_b}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l210 lab=vbc}
@@ -152,10 +152,10 @@ C {devices/lab_pin.sym} 680 1350 0 0 {name=l238 lab=rst_b}
 C {devices/lab_pin.sym} 720 1380 0 1 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 720 1350 0 1 {name=l240 lab=vss}
 T {reset: 250 Ohm into 2 pF} 760 1305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=Cb[3:0] W=16.25 L=16.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=Cb[3:0] W=16.65 L=16.65 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1470 0 1 {name=l241 lab=ramp_b}
 C {devices/lab_pin.sym} 700 1530 0 1 {name=l242 lab=vss}
-T {four 0.54 pF units, common centroid; 2.14 pF centres code 16} 760 1455 0 0 0.2 0.2 {}
+T {four 0.56 pF units, common centroid; 2.25 pF centres the corners in the trim span} 760 1455 0 0 0.2 0.2 {}
 
 T {Wire estimates} 1400 -120 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1400 0 0 0 {name=Cw1 value=2f m=1}

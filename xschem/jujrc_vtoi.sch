@@ -164,30 +164,45 @@ C {devices/lab_pin.sym} 1980 150 0 0 {name=l24b lab=vbc}
 C {devices/lab_pin.sym} 2020 120 0 1 {name=l24c lab=xm}
 C {devices/lab_pin.sym} 2020 150 0 1 {name=l24d lab=vdd}
 T {low-voltage cascode: master gate on its drain} 2060 105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 350 0 0 {name=Mr W=6 L=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 380 0 1 {name=l25a lab=vbn}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 350 0 0 {name=Mr[1:0] W=6 L=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 380 0 1 {name=l25a lab=vbr}
 C {devices/lab_pin.sym} 1980 350 0 0 {name=l25b lab=vbp}
 C {devices/lab_pin.sym} 2020 320 0 1 {name=l25c lab=vdd}
 C {devices/lab_pin.sym} 2020 350 0 1 {name=l25d lab=vdd}
-T {one unit, 2.5 uA} 2060 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=Mrn W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 470 0 1 {name=l26a lab=vbn}
-C {devices/lab_pin.sym} 1980 500 0 0 {name=l26b lab=vbn}
+T {two units, 5 uA: halves the copy error} 2060 305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=Mrn[1:0] W=1.5 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 470 0 1 {name=l26a lab=vbr}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l26b lab=vbr}
 C {devices/lab_pin.sym} 2020 530 0 1 {name=l26c lab=vss}
 C {devices/lab_pin.sym} 2020 500 0 1 {name=l26d lab=vss}
-T {nfet unit 2/2: every sink repeats it} 2060 455 0 0 0.2 0.2 {}
+T {nfet unit 1.5/6: strong inversion, 9 um2; every sink repeats it} 2060 455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=Mb W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 730 0 1 {name=l27a lab=vbc}
 C {devices/lab_pin.sym} 1980 700 0 0 {name=l27b lab=vbc}
 C {devices/lab_pin.sym} 2020 670 0 1 {name=l27c lab=vdd}
 C {devices/lab_pin.sym} 2020 700 0 1 {name=l27d lab=vdd}
 T {10 uA/sq: vbc one Vsg plus 0.3 V below vdd} 2060 655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=Mbn W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=Mbn W=1.5 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 820 0 1 {name=l28a lab=vbc}
 C {devices/lab_pin.sym} 1980 850 0 0 {name=l28b lab=vbn}
 C {devices/lab_pin.sym} 2020 880 0 1 {name=l28c lab=vss}
 C {devices/lab_pin.sym} 2020 850 0 1 {name=l28d lab=vss}
 T {one nfet unit} 2060 805 0 0 0.2 0.2 {}
+
+T {Reference filter} 2000 950 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1050 0 0 {name=Rn[9:0] W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1020 0 1 {name=l50a lab=vbr,fr[8:0]}
+C {devices/lab_pin.sym} 2000 1080 0 1 {name=l50b lab=fr[8:0],vbn}
+C {devices/lab_pin.sym} 1980 1050 0 0 {name=l50c lab=vss}
+T {110 kOhm with 3.4 pF: 430 kHz, below the ramp band} 2060 1005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=Cn W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l51a lab=vss}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l51b lab=vbn}
+C {devices/lab_pin.sym} 2020 1230 0 1 {name=l51c lab=vss}
+C {devices/lab_pin.sym} 2020 1200 0 1 {name=l51d lab=vss}
+T {gate capacitor, 3.4 pF: vbn sits above Vt} 2060 1155 0 0 0.2 0.2 {}
+T {The sinks see the master through this filter, so the noise of the OTA, the
+master and the reference copy is cut above 430 kHz before it reaches vbpsw.} 2000 1300 0 0 0.2 0.2 {}
 
 T {Gate-bias driver vbpsw} 2500 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=Md[7:0] W=6 L=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -208,13 +223,13 @@ C {devices/lab_pin.sym} 2480 300 0 0 {name=l31b lab=range}
 C {devices/lab_pin.sym} 2520 330 0 1 {name=l31c lab=vbpsw}
 C {devices/lab_pin.sym} 2520 300 0 1 {name=l31d lab=vss}
 T {drain switch: diode Vsg untouched} 2560 255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 500 0 0 {name=Ms[7:0] W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 500 0 0 {name=Ms[7:0] W=1.5 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 470 0 1 {name=l32a lab=vbpsw}
 C {devices/lab_pin.sym} 2480 500 0 0 {name=l32b lab=vbn}
 C {devices/lab_pin.sym} 2520 530 0 1 {name=l32c lab=vss}
 C {devices/lab_pin.sym} 2520 500 0 1 {name=l32d lab=vss}
 T {20 uA, low range} 2560 455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 650 0 0 {name=Msh[15:0] W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 650 0 0 {name=Msh[15:0] W=1.5 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 620 0 1 {name=l33a lab=sh}
 C {devices/lab_pin.sym} 2480 650 0 0 {name=l33b lab=vbn}
 C {devices/lab_pin.sym} 2520 680 0 1 {name=l33c lab=vss}
@@ -255,6 +270,9 @@ C {devices/lab_pin.sym} 3000 730 0 1 {name=l47b lab=vss}
 C {devices/capa.sym} 3000 800 0 0 {name=Cw9 value=2f m=1}
 C {devices/lab_pin.sym} 3000 770 0 1 {name=l48a lab=t1}
 C {devices/lab_pin.sym} 3000 830 0 1 {name=l48b lab=vss}
+C {devices/capa.sym} 3000 1000 0 0 {name=Cw11 value=2f m=1}
+C {devices/lab_pin.sym} 3000 970 0 1 {name=l52a lab=vbr}
+C {devices/lab_pin.sym} 3000 1030 0 1 {name=l52b lab=vss}
 C {devices/capa.sym} 3000 900 0 0 {name=Cw10 value=2f m=1}
 C {devices/lab_pin.sym} 3000 870 0 1 {name=l49a lab=t0}
 C {devices/lab_pin.sym} 3000 930 0 1 {name=l49b lab=vss}
