@@ -34,8 +34,10 @@ The table lists the ten findings in the order in which they were raised.
        branch (8 master units, 16 more in the high range) fed by nfet sinks
        from a copy of the master. The master and every static copy stay on vbp.
      - osc bench, master_shift_pct at every corner, code 16 only (0.10 % at
-       tt, 0.29 % at ss_cold, 0.22 % at ff_hot). The run at code 0 and 31
-       does not exist yet.
+       tt, 0.29 % at ss_cold, 0.22 % at ff_hot). Its static reference
+       comes from an operating point that converges only by the transient
+       fallback (failure log, section 1.5). The run at code 0 and 31 does not
+       exist yet.
        trim_high at every corner.
    * - DR2
      - A linear 0.70 to 1.30 R0 string leaves ff_hot fast and ss_cold slow

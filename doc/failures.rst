@@ -126,6 +126,14 @@ in ngspice. Fix: lt, gt, and, or.
 **Wrong average current.** Trapezoidal integration gave a wrong mean of
 i(vdd) in the latch bench. Fix: gear integration there.
 
+**Static operating point of a running oscillator.** The operating point that
+gives the static master current for master_shift_pct is taken with en held
+high, where the whole circuit has no stable DC solution. ngspice found it only
+by its transient fallback after gmin and source stepping failed (osc run at
+tt in CI), so the static value may be that of an unsettled node. Open: the
+figure is for the record only, and a static run with the latch held in one
+phase would give a sound reference.
+
 2 Attempts at missed rows
 =========================
 

@@ -98,9 +98,13 @@ tt above (tools/plot_osc.py).
 The trim search of one ss_cold sample (DR6) was timed by the run
 `signoff sim signoff/jujrc.toml trim_low --corner ss_cold`: its five samples
 ran in parallel and ended after 13 min 22 s of wall time, while three other
-single-thread simulations shared the 8 cores. A whole `signoff run` took
-86 min on 8 cores in its last run before this design, nearly three times the
-30 minutes that CI aims at, because the trim benches dominate. This is open.
+single-thread simulations shared the 8 cores.
+
+The whole of `.ci/run` was then run once on a fresh clone of this design with
+an empty HOME. It ended `SIGNOFF OPEN` with exit 0, gave the same figures as
+the single runs above, caught the planted fault, and took 63 min on 8 cores
+(3527 s in the spec check), about twice the 30 minutes that CI aims at,
+because the trim benches dominate. This is open.
 
 ## 3 Set-up
 
