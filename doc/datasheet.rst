@@ -81,9 +81,10 @@ high the same hold applies.
 The string holds 34.7 units of res_high_po at code 31 and 65.7 units at code
 0, which is 0.74 to 1.40 of its centre value in steps of 0.0213. The code is
 chosen once for each range at 27 C and 1.8 V and held over supply and
-temperature, so a microcontroller stores one code for each range. Because
-about 5 ns of each high-range half period does not scale with R, the whole
-span moves the high-range frequency by about 1.2 rather than 1.9.
+temperature, so a microcontroller stores one code for each range. The
+high-range current does not follow the string in proportion, because the
+high-range mirror ratio falls from 9.76 at code 0 to 8.02 at code 31 (tt), so
+the high range cannot be trimmed to 16 MHz on every ss and ff part.
 
 4 Electrical characteristics
 ============================
@@ -158,8 +159,8 @@ cover five fixed-seed mismatch samples at each corner.
      - stability
 
 The supply current in the low range is not measured by any bench yet. The
-jitter benches run at code 16 rather than at the trimmed code, which at
-ss_cold gives the slowest ramp and so the largest estimate.
+jitter benches run at code 16 rather than at the trimmed code. This gives a
+high estimate at ss_cold (1.57 MHz) and a low one at ff_hot (2.42 MHz).
 
 5 Area
 ======

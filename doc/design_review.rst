@@ -120,11 +120,12 @@ The table lists the ten findings in the order in which they were raised.
 The comparator delay is 2.3 to 2.6 ns in the high range, above the 1.5 ns
 block target, so td plus tg exceeds the 2.5 ns of the high-range budget. The
 period is trimmed at 27 C, so only its drift over supply and temperature
-should reach the frequency rows. The corner runs show that it matters in the
-high range: because about 5 ns of each half period does not scale with R, the
-whole trim span moves the high-range frequency by only about 1.2 rather than
-1.9, and no leg width puts both the ss_cold and the ff_hot samples inside the
-limits (failure log, section 2.1). The
+should reach the frequency rows, and the corner runs confirm that it moves
+them by less than 2 %. The high range misses for another reason: its short
+legs (L=0.5) do not hold their ratio to the L=1.2 master, which falls from
+9.76 at code 0 to 8.02 at code 31 and moves by 13 % between ss and ff, so the
+string cannot trim the ss_cold and the ff_hot samples to 16 MHz at 27 C
+(failure log, section 2.1). The
 gate-bias driver reaches 99 % of the source current about 4 ns after the
 phase edge rather than 2 ns, for the same reason: its sink is a fixed current.
 Both are recorded in the failure log.

@@ -126,6 +126,25 @@ in ngspice. Fix: lt, gt, and, or.
 **Wrong average current.** Trapezoidal integration gave a wrong mean of
 i(vdd) in the latch bench. Fix: gear integration there.
 
+**Too few periods at ss_cold.** The low range ran 10.5 us, which at ss_cold
+held only 15 clean periods after the first valid edge, so the osc bench gave
+no figure there (full run 1). Fix: 12 us.
+
+**Jitter crossing out of the run.** The low-range transient of the jitter
+bench stopped at 6.8 us, before the crossings it measures at the slower
+corners, and the measure failed with "out of interval" at every corner (full
+run 1). Fix: 7.6 us in the low range and 2.9 us in the high range.
+
+**Slow trip-point sweep.** At ss_cold and ff_hot every point of the jitter
+bench's comparator sweep needed gmin stepping, so one 0.2 mV sweep over
+200 mV (1,001 points) was slow. Fix: three short sweeps, 2 mV, then 40 uV,
+then 0.5 uV around the trip point.
+
+**Trim search lost the clock.** When the clock ran slower than the period
+guessed, three whole periods never fitted in the window that the search
+looked back over, so it used up its 40 tries and failed. Fix: the window
+grows by 1.3 each time no period is found.
+
 **Static operating point of a running oscillator.** The operating point that
 gives the static master current for master_shift_pct is taken with en held
 high, where the whole circuit has no stable DC solution. ngspice found it only
@@ -137,14 +156,14 @@ phase would give a sound reference.
 2 Attempts at missed rows
 =========================
 
-2.1 f_high_trimmed at ff_hot
-----------------------------
+2.1 f_high_trimmed at ss_cold and ff_hot
+----------------------------------------
 
-At ff_hot the high range needs more string than code 0 gives. The fixed part
-of each half period (comparator delay about 2.3 ns, ramp-start loss about 2 ns
-and latch delay about 0.8 ns) does not scale with R, so a 1.32 step in R from
-code 16 to code 0 moves the high-range frequency by only about 1.2, while the
-RC corner alone moves it by about 1.3.
+At ff_hot the high range needs more string than code 0 gives, and at ss_cold
+more current than code 31 gives. The first estimate blamed the part of each
+half period that does not scale with R (comparator delay about 2.3 ns,
+ramp-start loss about 2 ns and latch delay about 0.8 ns). The analysis after
+attempt 4 shows a larger cause in the high-range current itself.
 
 **Attempt 1.** Ramp capacitors 2.14 pF, high-range legs W=1, L=0.5, nfet
 mirror units W=2, L=2. Code 0 was chosen for ff_hot samples, which then ran at
@@ -162,8 +181,8 @@ at the master's gate voltage.
 **Attempt 3.** High-range legs W=0.9, L=0.5, so that the typical part trims
 near code 20 and the ff_hot part keeps codes in hand; the ss_cold part then
 needs codes near 31. ff_hot gave 16.07 to 16.69 MHz, all 5 samples inside
-(`signoff sim signoff/jujrc.toml trim_high --corner ff_hot`). The whole-corner
-result is in the README results table.
+(`signoff sim signoff/jujrc.toml trim_high --corner ff_hot`). The ss_cold
+result for these legs was not kept on record.
 
 **Attempt 4.** High-range legs W=0.95, L=0.5, a compromise between attempts 2
 and 3, with the reference filter of section 2.2 in place. ss_cold chose code 31
@@ -172,16 +191,26 @@ for every sample and gave 14.21 to 15.47 MHz, 2 of 5 samples below 14.72 MHz
 codes 0 to 3 and gave 16.42 to 17.29 MHz, 1 of 5 samples above 17.28 MHz
 (`signoff sim signoff/jujrc.toml trim_high --corner ff_hot`).
 
-These runs show more than a short trim span. The ff_hot samples trim to
-16 MHz at 27 C with codes to spare and still rise by up to 8 % at 85 C and
-1.9 V, so the high range drifts with temperature far more than the low range
-does. The low-range legs repeat the master's W=6, L=1.2 unit, while the
-high-range legs are W=0.95, L=0.5 to keep their gate charge small, and a
-mirror of unequal lengths follows neither temperature nor process. The next
-attempt must give the high-range legs the master's length (in narrower units
-repeated, so that the gate charge per ampere grows only with L squared) or
-cut the fixed part of the half period. The row stays open with this attempt
-as its best figure.
+The per-code periods in the trim logs of the CI run (`signoff run
+signoff/jujrc.toml`, trim_high) show where the frequency is lost. From the
+27 C trim to the corner the samples move by only +0.0 to -1.9 %, so the
+misses come from the trim at 27 C itself: code 0 still gives 17.2 to 17.4 MHz
+on the ff samples and code 31 only 14.3 to 15.5 MHz on the ss samples. From
+code 16 to code 0 the low range follows the string (0.770 against 0.756),
+while the high range moves only to 0.858.
+
+Scratch operating points of the stability bench's loop at 1.8 V (code 0, 16
+and 31, both ranges, at each corner's process and temperature) show why. The
+low-range source copies the master within 1.6 % at every code and corner, but
+the high-range ratio falls with the master current, from 9.76 at code 0 to
+8.95 at code 16 and 8.02 at code 31 (tt), and moves with process, 8.42 (ss)
+to 9.53 (ff) at code 16. The low-range legs repeat the master's W=6, L=1.2
+unit, while the high-range legs are W=0.95, L=0.5 to keep their gate charge
+small, and a mirror of unequal lengths holds its ratio neither over current
+nor over process. The next attempt must give the high-range legs the
+master's length, in narrower units repeated so that the gate charge per
+ampere grows only with L squared. The row stays open with this attempt as
+its best figure.
 
 2.2 jitter_low at tt
 --------------------
@@ -194,8 +223,9 @@ tt`). The .noise contributors of the source term were the OTA mirror, the
 low-range legs, the reference copy and the master, all mainly thermal.
 
 **Attempt 2.** The sinks of the gate-bias driver take their gate voltage from
-the reference copy through a 110 kOhm res_high_po and a 3.4 pF nfet gate
-capacitor, a pole at 430 kHz, so noise of the OTA, the master and the
+the reference copy through a 109 kOhm res_high_po and a 3 pF nfet gate
+capacitor. With the gates of the sinks the pole is at 350 kHz at tt (scratch
+AC run), so noise of the OTA, the master and the
 reference copy above it no longer reaches vbpsw. The source term fell to
 140.5 ps and the estimate to 342.7 ps at tt, 389.3 ps at ss_cold and
 291.5 ps at ff_hot, every corner inside the limit (`signoff sim

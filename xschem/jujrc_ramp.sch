@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 20 180 0 1 {name=l105 lab=na}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l106 lab=ha}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l108 lab=vdd}
-T {high-range legs: short L for little gate charge, 15 of them for 8.5 x} 60 105 0 0 0.2 0.2 {}
+T {high-range legs: short L for little gate charge, 15 sized for a ratio near 8.5} 60 105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Mca W=15 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l109 lab=ramp_a}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l110 lab=vbc}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 720 180 0 1 {name=l205 lab=nb}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l206 lab=hb}
 C {devices/lab_pin.sym} 720 120 0 1 {name=l207 lab=vdd}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l208 lab=vdd}
-T {high-range legs: short L for little gate charge, 15 of them for 8.5 x} 760 105 0 0 0.2 0.2 {}
+T {high-range legs: short L for little gate charge, 15 sized for a ratio near 8.5} 760 105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=Mcb W=15 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l209 lab=ramp_b}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l210 lab=vbc}

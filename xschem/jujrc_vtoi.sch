@@ -194,15 +194,15 @@ C {sky130_fd_pr/res_high_po.sym} 2000 1050 0 0 {name=Rn[9:0] W=0.35 L=10 model=r
 C {devices/lab_pin.sym} 2000 1020 0 1 {name=l50a lab=vbr,fr[8:0]}
 C {devices/lab_pin.sym} 2000 1080 0 1 {name=l50b lab=fr[8:0],vbn}
 C {devices/lab_pin.sym} 1980 1050 0 0 {name=l50c lab=vss}
-T {110 kOhm with 3.4 pF: 430 kHz, below the ramp band} 2060 1005 0 0 0.2 0.2 {}
+T {109 kOhm; with Cn and the sink gates, 350 kHz at tt} 2060 1005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=Cn W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1170 0 1 {name=l51a lab=vss}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l51b lab=vbn}
 C {devices/lab_pin.sym} 2020 1230 0 1 {name=l51c lab=vss}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l51d lab=vss}
-T {gate capacitor, 3.4 pF: vbn sits above Vt} 2060 1155 0 0 0.2 0.2 {}
+T {gate capacitor, 3 pF: vbn, 0.84 V at tt, keeps it inverted} 2060 1155 0 0 0.2 0.2 {}
 T {The sinks see the master through this filter, so the noise of the OTA, the
-master and the reference copy is cut above 430 kHz before it reaches vbpsw.} 2000 1300 0 0 0.2 0.2 {}
+master and the reference copy is cut above about 350 kHz before it reaches vbpsw.} 2000 1300 0 0 0.2 0.2 {}
 
 T {Gate-bias driver vbpsw} 2500 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=Md[7:0] W=6 L=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

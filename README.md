@@ -61,8 +61,9 @@ estimated wire load on every net between cells.
 Every figure below comes from the schematic: the five xschem leaf cells with
 junction areas and estimated wire loads, under the top cell. No figure comes
 from the model or from an extracted layout yet. Each was made on 2026-12-24 by
-`signoff sim signoff/jujrc.toml BENCH --corner CORNER` on the design as
-committed, with BENCH as given in the last column. Trimmed rows cover five
+`signoff sim signoff/jujrc.toml BENCH --corner CORNER` on the circuit of
+commit 78ef594, which later commits leave unchanged, with BENCH as given in
+the last column. Trimmed rows cover five
 fixed-seed mismatch samples at each corner and give the range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
@@ -85,9 +86,12 @@ fixed-seed mismatch samples at each corner and give the range over them.
 | master_shift_pct (DR1) | for the record | 0.10 % | 0.29 % | 0.22 % | osc | record |
 | model_low, model_high | at most 1.5 % | not built | | | model | pending |
 
-The jitter benches run at code 16, where ss_cold is slowest, and give
-steady-state estimates from .noise that take no credit for the switched
-biasing. The planted fault ota_miller_cap (tests/faults) runs in every
+The jitter benches give steady-state estimates from .noise that take no
+credit for the switched biasing. They run at code 16, not at each corner's
+trimmed code. The ss_cold part then runs slower than a trimmed one (1.57 MHz),
+so its estimate is high, but the ff_hot part runs faster (2.42 MHz), so its
+estimate is lower than a trimmed part's would be. This stands in
+signoff/pending. The planted fault ota_miller_cap (tests/faults) runs in every
 `signoff run`, which fails unless vtoi_phase_margin catches it.
 
 The plot below shows clk and both ramps at tt and code 16, from the osc run at
