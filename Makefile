@@ -5,19 +5,24 @@
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON    ?= python3
 
 CELLS     := jujrc_ota jujrc_vtoi jujrc_ramp jujrc_comp jujrc_latch
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+DRAWN     := jujrc_comp jujrc_ramp
+LAYOUTS   := $(DRAWN:%=build/gds/%.gds)
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN   := build/signoff/jujrc.sim.osc/spec/osc/tt
 
-.PHONY: all netlists typical test pytest signoff clean
+.PHONY: all netlists layout typical test pytest signoff clean
 
-all: netlists typical
+all: netlists layout typical
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 # ------------------------------------------------------------------------------
 # Oscillator at typical, both ranges
@@ -33,12 +38,12 @@ typical: netlists
 # Tests
 # ------------------------------------------------------------------------------
 
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -59,6 +64,19 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	      -e '/^\*\*\*\* begin user/d' -e '/^\*\*\*\* end user/d' \
 	      build/xschem/$*/$*.spice; } > $@
+
+# ------------------------------------------------------------------------------
+# Drawn cells from their Magic scripts
+# ------------------------------------------------------------------------------
+
+# Magic writes the generated device cells into its working folder, so each
+# script runs in a folder of its own under build/magic.
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds build/magic/$*
+	rm -f $@
+	cd build/magic/$* && GDS_OUT=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	test -s $@
 
 clean:
 	rm -rf build

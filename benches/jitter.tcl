@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 set range   [lindex $argv 0]
+set bench   "jitter $range"
 set root    [file normalize [file dirname [info script]]/..]
 set dir     $env(SIGNOFF_DIR)
 cd $dir
@@ -12,24 +13,34 @@ set temp    $env(SIGNOFF_TEMP)
 set env(PYTHONPATH) [file join $root python]
 set python  [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 
+source [file join $root benches search.tcl]
+
 switch -- $range {
-    low  { set range_level 0; set settle 5e-6;   set stop 7.6e-6; set step_max 0.25n }
-    high { set range_level 1; set settle 2.5e-6; set stop 2.9e-6; set step_max 0.1n }
+    low  { set range_level 0; set settle 5e-6;   set stop 7.6e-6; set step_max 0.25n
+           set target 2e6;  set period_guess 500e-9;  set start 2.5e-6 }
+    high { set range_level 1; set settle 2.5e-6; set stop 2.9e-6; set step_max 0.1n
+           set target 16e6; set period_guess 62.5e-9; set start 1.5e-6 }
     default { puts stderr "usage: jitter.tcl low|high"; exit 2 }
 }
 set crossings 3
 
-proc fail {message} {
-    puts stderr "jitter $::range: $message"
-    exit 1
-}
+# ------------------------------------------------------------------------------
+# Trimmed code, as the trim search picks it at 27 C and 1.8 V
+# ------------------------------------------------------------------------------
+
+set deck [file join $dir search.sp]
+write_oscillator_deck $deck "jujrc trim search for the jitter bench, $range range" $range_level
+open_session $deck [file join $dir search.log]
+start_search $start $step_max
+lassign [search_code $target] code f16 codes_tried
+close_session
 
 # ------------------------------------------------------------------------------
 # Shared deck parts
 # ------------------------------------------------------------------------------
 
 proc head {title} {
-    global env root vdd range_level
+    global env root vdd range_level code
     set text "$title
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
@@ -42,7 +53,7 @@ vrange_n range_n  0  [expr {$range_level ? 0 : $vdd}]
 xrange   range_n  0 0 vdd_log vdd_log range  sky130_fd_sc_hd__inv_1
 "
     foreach bit {4 3 2 1 0} {
-        append text "vtrim${bit}_n trim${bit}_n 0 [expr {$bit == 4 ? 0 : $vdd}]\n"
+        append text "vtrim${bit}_n trim${bit}_n 0 [expr {($code >> $bit) & 1 ? 0 : $vdd}]\n"
         append text "xtrim$bit trim${bit}_n 0 0 vdd_log vdd_log trim$bit sky130_fd_sc_hd__inv_1\n"
     }
     return $text
@@ -53,7 +64,7 @@ set bias "
 ven_n    en_n     0  0
 xen      en_n     0 0 vdd_log vdd_log en     sky130_fd_sc_hd__inv_1
 xota     vdd_dut 0 en vdiv fb gate jujrc_ota
-xvtoi    vdd_dut 0 en range vref gate fb vdiv trim4 trim3 trim2 trim1 trim0 vbp vbc vbpsw
+xvtoi    vdd_dut 0 en range vref gate fb vdiv trim4 trim3 trim2 trim1 trim0 vbp vbc vbpsw vbpsw_high
 +        jujrc_vtoi
 cw_vdiv  vdiv 0 10f
 cw_fb    fb 0 10f
@@ -61,6 +72,7 @@ cw_gate  gate 0 10f
 cw_vbp   vbp 0 10f
 cw_vbc   vbc 0 10f
 cw_vbpsw vbpsw 0 10f
+cw_vbpsw_high vbpsw_high 0 10f
 "
 
 proc run {name text} {
@@ -141,16 +153,17 @@ vrst_a   rst_a    0  0
 vrun_b   run_b    0  0
 vpu_b_n  pu_b_n   0  0
 vrst_b   rst_b    0  $vdd
-xramp    vdd_dut 0 range vbpsw vbc run_a run_b pu_a_n pu_b_n rst_a rst_b ramp_a ramp_b
+xramp    vdd_dut 0 range vbpsw vbc run_a run_b pu_a_n pu_b_n rst_a rst_b vbpsw_high ramp_a ramp_b
 +        jujrc_ramp
 vhold    ramp_a   hold  0
 vlevel   hold     0  0.3
 hsense   sense    0  vhold 1
 rsense   sense    0  1g
 
-* an idle copy whose open ramp node gives the capacitance
+* An idle copy whose open ramp node gives the capacitance. Its gate-bias
+* diodes sit on vdd, because on vbpsw they would take half of every leg's current.
 vidle    idle     0  0
-xcap     vdd_dut 0 range vbpsw vbc idle idle idle idle idle idle cap_a cap_b
+xcap     vdd_dut 0 range vdd_dut vbc idle idle idle idle idle idle vdd_dut cap_a cap_b
 +        jujrc_ramp
 xcompc   vdd_dut 0 en vbp range vref cap_a trip_c jujrc_comp
 rleak    cap_a    0  1g
@@ -251,6 +264,7 @@ if {[catch {exec $python -m jujrc.jitter $setup 2>@1} output]} {
     fail "estimator: $output"
 }
 puts "steady_state_estimate = 1"
+puts "code = $code"
 puts $output
 puts "f_mhz = [format %.6g [expr {1e-6 / $period}]]"
 puts "ramp_cap_pf = [format %.6g [expr {1e12 * $capacitance}]]"

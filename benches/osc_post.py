@@ -5,7 +5,6 @@
 
 import os
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
@@ -13,15 +12,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"
 from jujrc import clock  # noqa: E402
 
 NAMES = ["clk", "en", "idd", "master", "ramp_a", "ramp_b"]
+NAMES_HIGH = NAMES + ["master_static"]
 TOLERANCE = {"low": 0.05, "high": 0.08}
 IDD_PERIODS = 16
-
-
-def static_master(log):
-    found = re.findall(r"^master_static\s*=\s*(\S+)", log.read_text(), re.M)
-    if len(found) != 1:
-        raise clock.ClockError(f"{log}: expected one master_static line, found {len(found)}")
-    return float(found[0])
 
 
 def main():
@@ -31,7 +24,8 @@ def main():
     figures = {}
     counts = []
     for name in ("low", "high"):
-        time, columns = clock.read_waveform(str(run / f"osc_{name}.txt"), NAMES)
+        names = NAMES_HIGH if name == "high" else NAMES
+        time, columns = clock.read_waveform(str(run / f"osc_{name}.txt"), names)
         enables = clock.crossings(time, columns["en"], 0.5 * supply, True)
         if len(enables) != 1:
             raise clock.ClockError(f"{name} range: en rises {len(enables)} times")
@@ -50,7 +44,8 @@ def main():
             idd = [-i for i in columns["idd"]]
             figures["idd_high_ua"] = 1e6 * clock.mean_over_periods(time, idd, rises, IDD_PERIODS)
             moving = clock.mean_over_periods(time, columns["master"], rises, IDD_PERIODS)
-            figures["master_shift_pct"] = 100.0 * (moving / static_master(run / "run.log") - 1.0)
+            static = clock.mean_over_periods(time, columns["master_static"], rises, IDD_PERIODS)
+            figures["master_shift_pct"] = 100.0 * (moving / static - 1.0)
     figures["clean_periods"] = clock.lowest(counts)
 
     for name, value in figures.items():

@@ -35,7 +35,7 @@ xtrim0   trim0_n  0 0 vdd_log vdd_log trim0  sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 
 xota     vdd_dut 0 en vdiv fb_ota gate jujrc_ota
-xvtoi    vdd_dut 0 en range vref gate fb vdiv trim4 trim3 trim2 trim1 trim0 vbp vbc vbpsw
+xvtoi    vdd_dut 0 en range vref gate fb vdiv trim4 trim3 trim2 trim1 trim0 vbp vbc vbpsw vbpsw_high
 +        jujrc_vtoi
 vprobe   fb_ota fb dc 0 ac 1
 
@@ -47,7 +47,7 @@ vrst_a   rst_a    0  {vdd}
 vrun_b   run_b    0  0
 vpu_b_n  pu_b_n   0  0
 vrst_b   rst_b    0  {vdd}
-xramp    vdd_dut 0 range vbpsw vbc run_a run_b pu_a_n pu_b_n rst_a rst_b ramp_a ramp_b
+xramp    vdd_dut 0 range vbpsw vbc run_a run_b pu_a_n pu_b_n rst_a rst_b vbpsw_high ramp_a ramp_b
 +        jujrc_ramp
 xcompa   vdd_dut 0 en vbp range vref ramp_a trip_a jujrc_comp
 xcompb   vdd_dut 0 en vbp range vref ramp_b trip_b jujrc_comp
@@ -61,6 +61,7 @@ cw_gate  gate   0 10f
 cw_vbp   vbp    0 10f
 cw_vbc   vbc    0 10f
 cw_vbpsw vbpsw  0 10f
+cw_vbpsw_high vbpsw_high 0 10f
 
 .control
 set num_threads=1

@@ -4,213 +4,31 @@
 # ------------------------------------------------------------------------------
 
 set range      [lindex $argv 0]
+set bench      "trim $range"
 set root       [file normalize [file dirname [info script]]/..]
 set dir        $env(SIGNOFF_DIR)
 cd $dir
 set corner_vdd $env(SIGNOFF_VDD)
 set corner_t   $env(SIGNOFF_TEMP)
+source [file join $root benches search.tcl]
 
-# ------------------------------------------------------------------------------
-# Range settings
-# ------------------------------------------------------------------------------
-
-# string law: R(code) is proportional to (units - code)
-set units      65.7
-set max_codes  6
-set settle_tol 0.001
 switch -- $range {
     low  { set target 2e6;  set range_level 0; set step_max 0.25n; set period_guess 500e-9; set start 2.5e-6 }
     high { set target 16e6; set range_level 1; set step_max 0.1n;  set period_guess 62.5e-9; set start 1.5e-6 }
     default { puts stderr "usage: trim.tcl low|high"; exit 2 }
 }
 
-# ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-
 set deck [file join $dir trim.sp]
-set out [open $deck w]
-puts $out "jujrc trim search, $range range"
-puts $out ".options klu"
-puts $out ".include $env(SIGNOFF_HEADER)"
-puts $out ".include $env(SIGNOFF_NETLIST)"
-puts $out ".include $root/spice/jujrc.spice"
-puts $out "
-vdut     vdd_dut  0  1.8
-vlogic   vdd_log  0  1.8
-vref     vref_src 0  0.6
-rref     vref_src vref 1k
-ven_n    en_n     0  pwl(0 1.8 0.2u 1.8 0.201u 0)
-vrange_n range_n  0  [expr {$range_level ? 0 : 1.8}]
-xen      en_n     0 0 vdd_log vdd_log en     sky130_fd_sc_hd__inv_1
-xrange   range_n  0 0 vdd_log vdd_log range  sky130_fd_sc_hd__inv_1"
-foreach bit {4 3 2 1 0} {
-    puts $out "vtrim${bit}_n trim${bit}_n 0 [expr {$bit == 4 ? 0 : 1.8}]"
-    puts $out "xtrim$bit trim${bit}_n 0 0 vdd_log vdd_log trim$bit sky130_fd_sc_hd__inv_1"
-}
-puts $out "
-xdut     vdd_dut 0 vref en range trim4 trim3 trim2 trim1 trim0 clk  jujrc
-xroot    clk 0 0 vdd_log vdd_log clk_root  sky130_fd_sc_hd__clkbuf_16
-xflop1   clk 0 0 0 vdd_log vdd_log q1      sky130_fd_sc_hd__dfxtp_1
-xflop2   clk 0 0 0 vdd_log vdd_log q2      sky130_fd_sc_hd__dfxtp_1
-xflop3   clk 0 0 0 vdd_log vdd_log q3      sky130_fd_sc_hd__dfxtp_1
-xflop4   clk 0 0 0 vdd_log vdd_log q4      sky130_fd_sc_hd__dfxtp_1
-cwire    clk 0 100f
-.end"
-close $out
+write_oscillator_deck $deck "jujrc trim search, $range range" $range_level
+open_session $deck [file join $dir trim.log]
 
-# ------------------------------------------------------------------------------
-# One ngspice session for the sample
-# ------------------------------------------------------------------------------
-
-set log [open [file join $dir trim.log] w]
-set ng [open "|ngspice -p $deck 2>@1" r+]
-fconfigure $ng -buffering line
-
-proc fail {message} {
-    global ng log
-    puts stderr "trim $::range: $message"
-    puts $log "FAILED: $message"
-    close $log
-    catch {puts $ng quit}
-    exit 1
-}
-
-proc send {command {tolerate 0}} {
-    global ng log
-    puts $log "> $command"
-    puts $ng $command
-    # the marker is substituted, so the echoed command line never matches it
-    puts $ng "echo @@done\$&marker"
-    set lines {}
-    while {1} {
-        if {[gets $ng line] < 0} { fail "ngspice ended during: $command" }
-        if {[string trim $line] eq "@@done7"} break
-        puts $log $line
-        lappend lines $line
-    }
-    if {!$tolerate} {
-        foreach line $lines {
-            if {[regexp -nocase {^\s*error|fatal} $line]} { fail "ngspice: $line" }
-        }
-    }
-    return $lines
-}
-
-# value of a vector at the last time point
-proc value {name} {
-    foreach line [send "print $name"] {
-        if {[regexp {=\s*(\S+)\s*$} $line -> number] && [string is double -strict $number]} {
-            return $number
-        }
-    }
-    return {}
-}
-
-# a measure that fails prints no value line, so no stale value is ever read
-proc measure {name spec} {
-    set lines [send "meas tran $name $spec" 1]
-    foreach line $lines {
-        if {[regexp "^$name\\s+=\\s+(\\S+)" $line -> number] && [string is double -strict $number]} {
-            return $number
-        }
-    }
-    return {}
-}
-
-# the last three periods before time now: lengths and duty cycles
-proc recent {now period} {
-    set from [expr {$now - 3.4 * $period}]
-    set half [expr {0.5 * $::level}]
-    set edges {}
-    foreach k {1 2 3} {
-        set rise [measure r$k "when v(clk)=$half rise=$k td=$from"]
-        set fall [measure f$k "when v(clk)=$half fall=1 td=[expr {$rise eq {} ? $from : $rise}]"]
-        if {$rise eq {} || $fall eq {}} { return {} }
-        lappend edges $rise $fall
-    }
-    lassign $edges r1 f1 r2 f2 r3 f3
-    if {$r3 > $now} { return {} }
-    return [list [expr {$r2 - $r1}] [expr {$r3 - $r2}] \
-                [expr {($f1 - $r1) / ($r2 - $r1)}] [expr {($f2 - $r2) / ($r3 - $r2)}]]
-}
-
-# run on until two successive periods agree, then return them
-proc settle {} {
-    global now period_guess settle_tol
-    set period $period_guess
-    for {set tries 0} {$tries < 40} {incr tries} {
-        set now [expr {$now + 2.0 * $period}]
-        send "delete all"
-        send "stop when time > $now"
-        send "resume"
-        set found [recent $now $period]
-        if {$found eq {}} {
-            # three whole periods did not fit: the clock is slower than guessed
-            set period [expr {1.3 * $period}]
-            continue
-        }
-        lassign $found p1 p2
-        set period $p2
-        if {abs($p2 - $p1) <= $settle_tol * $p1} { return $found }
-    }
-    fail "no two successive periods within [expr {100 * $settle_tol}] % after 40 tries"
-}
-
-proc mean {values} {
-    set sum 0.0
-    foreach value $values { set sum [expr {$sum + $value}] }
-    return [expr {$sum / [llength $values]}]
-}
-
-proc set_code {code} {
-    foreach bit {4 3 2 1 0} {
-        set on [expr {($code >> $bit) & 1}]
-        send "alter vtrim${bit}_n dc=[expr {$on ? 0 : $::supply}]"
-    }
-}
-
-puts $ng "let marker = 7"
-send "set num_threads=1"
 # mismatch witness: the OTA bias diode, whose bias does not move with the code
 set witness "@m.xdut.xota.xmb2.msky130_fd_pr__pfet_01v8\[vth\]"
-set supply 1.8
-set level 1.8
-
-# ------------------------------------------------------------------------------
-# Search at 27 C and 1.8 V
-# ------------------------------------------------------------------------------
-
-send "option temp=27"
-set now $start
-send "stop when time > $now"
-send "tran 0.2n 400u 0 $step_max"
+start_search $start $step_max
 set before [value $witness]
 if {$before eq {}} { fail "no witness threshold" }
 
-set tried [dict create]
-set code 16
-set found [settle]
-dict set tried 16 [expr {2.0 / ([lindex $found 0] + [lindex $found 1])}]
-set f16 [dict get $tried 16]
-set predicted [expr {int(round($units - ($units - 16) * $f16 / $target))}]
-set predicted [expr {max(0, min(31, $predicted))}]
-
-set next $predicted
-while {[dict size $tried] < $max_codes && ![dict exists $tried $next]} {
-    set_code $next
-    set found [settle]
-    set f [expr {2.0 / ([lindex $found 0] + [lindex $found 1])}]
-    dict set tried $next $f
-    set step [expr {$f < $target ? 1 : -1}]
-    set next [expr {max(0, min(31, $next + $step))}]
-}
-
-set best {}
-dict for {c f} $tried {
-    set error [expr {abs(log($f / $target))}]
-    if {$best eq {} || $error < $best_error} { set best $c; set best_error $error }
-}
+lassign [search_code $target] best f16 codes_tried
 set after [value $witness]
 
 # ------------------------------------------------------------------------------
@@ -237,15 +55,12 @@ set periods [concat $periods [lrange $more 0 1]]
 set duties [concat $duties [lrange $more 2 3]]
 set mean_period [mean $periods]
 set mean_duty [mean $duties]
-
-puts $ng "quit"
-catch {close $ng}
-close $log
+close_session
 
 puts "code = $best"
 puts "f16_mhz = [format %.6g [expr {$f16 / 1e6}]]"
 puts "f_mhz = [format %.6g [expr {1e-6 / $mean_period}]]"
 puts "duty_pct = [format %.6g [expr {100 * $mean_duty}]]"
-puts "codes_tried = [dict size $tried]"
+puts "codes_tried = $codes_tried"
 puts "witness_before_mv = [format %.6g [expr {1e3 * $before}]]"
 puts "witness_after_mv = [format %.6g [expr {1e3 * $after}]]"

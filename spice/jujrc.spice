@@ -9,9 +9,9 @@
 * ------------------------------------------------------------------------------
 
 xota   vdd vss en vdiv fb gate jujrc_ota
-xvtoi  vdd vss en range vref gate fb vdiv trim4 trim3 trim2 trim1 trim0 vbp vbc vbpsw
+xvtoi  vdd vss en range vref gate fb vdiv trim4 trim3 trim2 trim1 trim0 vbp vbc vbpsw vbpsw_high
 +      jujrc_vtoi
-xramp  vdd vss range vbpsw vbc run_a run_b pu_a_n pu_b_n rst_a rst_b ramp_a ramp_b
+xramp  vdd vss range vbpsw vbc run_a run_b pu_a_n pu_b_n rst_a rst_b vbpsw_high ramp_a ramp_b
 +      jujrc_ramp
 xcompa vdd vss en vbp range vref ramp_a trip_a jujrc_comp
 xcompb vdd vss en vbp range vref ramp_b trip_b jujrc_comp
@@ -31,6 +31,7 @@ cwire_gate   gate   vss 10f
 cwire_vbp    vbp    vss 10f
 cwire_vbc    vbc    vss 10f
 cwire_vbpsw  vbpsw  vss 10f
+cwire_vbpsw_high vbpsw_high vss 10f
 cwire_run_a  run_a  vss 10f
 cwire_run_b  run_b  vss 10f
 cwire_pu_a_n pu_a_n vss 10f

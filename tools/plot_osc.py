@@ -25,12 +25,13 @@ def main(run, target):
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100)
     for axis, (title, name, start, length) in zip(axes, (("low range", "low", 10.0e-6, 1.5e-6),
                                                            ("high range", "high", 3.8e-6, 0.19e-6))):
-        time, columns = clock.read_waveform(f"{run}/osc_{name}.txt", NAMES)
+        names = NAMES + ["master_static"] if name == "high" else NAMES
+        time, columns = clock.read_waveform(f"{run}/osc_{name}.txt", names)
         t, c = window(time, columns, start, length)
         axis.plot(t, c["clk"], label="clk", linewidth=1)
         axis.plot(t, c["ramp_a"], label="ramp_a", linewidth=1)
         axis.plot(t, c["ramp_b"], label="ramp_b", linewidth=1)
-        axis.set_title(f"jujrc at tt, code 16, {title} (schematic)", fontsize=9)
+        axis.set_title(f"jujrc at tt, code 16, {title}", fontsize=9)
         axis.set_xlabel("time (us)", fontsize=8)
         axis.set_ylabel("V", fontsize=8)
         axis.tick_params(labelsize=7)

@@ -90,13 +90,13 @@ C {devices/lab_pin.sym} 380 -60 0 0 {name=l46 lab=fb}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l47 lab=tail}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l48 lab=vdd}
 T {WL 100 for 1 mV sigma} 340 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 160 0 0 {name=M4 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 160 0 0 {name=M4 W=2 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 200 130 0 1 {name=l49 lab=stage1}
 C {devices/lab_pin.sym} 160 160 0 0 {name=l50 lab=mirror}
 C {devices/lab_pin.sym} 200 190 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 200 160 0 1 {name=l52 lab=vss}
-T {low Vgs keeps pair saturated} 120 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=M3 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2/6: gm under the pair, low flicker, pair still saturated at ff_hot} 120 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=M3 W=2 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l53 lab=mirror}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l54 lab=mirror}
 C {devices/lab_pin.sym} 420 190 0 1 {name=l55 lab=vss}
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 660 -240 0 0 {name=l58 lab=pbias}
 C {devices/lab_pin.sym} 700 -270 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 700 -240 0 1 {name=l60 lab=vdd}
 T {3 units, 3 uA} 620 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 680 160 0 0 {name=MS1 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 160 0 0 {name=MS1 W=2 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 130 0 1 {name=l61 lab=gate}
 C {devices/lab_pin.sym} 660 160 0 0 {name=l62 lab=stage1}
 C {devices/lab_pin.sym} 700 190 0 1 {name=l63 lab=vss}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 900 -210 0 1 {name=l65 lab=gate}
 C {devices/lab_pin.sym} 860 -240 0 0 {name=l66 lab=pbias}
 C {devices/lab_pin.sym} 900 -270 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 900 -240 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=MS2 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 160 0 0 {name=MS2 W=2 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 130 0 1 {name=l69 lab=gate}
 C {devices/lab_pin.sym} 860 160 0 0 {name=l70 lab=stage1}
 C {devices/lab_pin.sym} 900 190 0 1 {name=l71 lab=vss}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1100 -210 0 1 {name=l73 lab=gate}
 C {devices/lab_pin.sym} 1060 -240 0 0 {name=l74 lab=pbias}
 C {devices/lab_pin.sym} 1100 -270 0 1 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} 1100 -240 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 160 0 0 {name=MS3 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 160 0 0 {name=MS3 W=2 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 130 0 1 {name=l77 lab=gate}
 C {devices/lab_pin.sym} 1060 160 0 0 {name=l78 lab=stage1}
 C {devices/lab_pin.sym} 1100 190 0 1 {name=l79 lab=vss}

@@ -11,6 +11,7 @@ C {devices/iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 -540 0 0 {name=p3 lab=range}
 C {devices/ipin.sym} -600 -510 0 0 {name=p4 lab=vbpsw}
+C {devices/ipin.sym} -600 -495 0 0 {name=p14 lab=vbpsw_high}
 C {devices/ipin.sym} -600 -480 0 0 {name=p5 lab=vbc}
 C {devices/ipin.sym} -600 -450 0 0 {name=p6 lab=run_a}
 C {devices/ipin.sym} -600 -420 0 0 {name=p7 lab=run_b}
@@ -26,18 +27,18 @@ by the latch, so vbpsw is never shorted to vdd.} -600 -180 0 0 0.2 0.2 {}
 
 
 T {Half A} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mla[1:0] W=6 L=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mla[1:0] W=3 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l101 lab=na}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l102 lab=ga}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l104 lab=vdd}
-T {low-range legs: master units, 5 uA} 60 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=Mha[14:0] W=0.95 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {low-range legs: 2 of the 8-unit diode, 5 uA; unit 3/3 in strong inversion for low noise} 60 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=Mha[15:0] W=0.95 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l105 lab=na}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l106 lab=ha}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l108 lab=vdd}
-T {high-range legs: short L for little gate charge, 15 sized for a ratio near 8.5} 60 105 0 0 0.2 0.2 {}
+T {high-range legs: short unit for little gate charge; 16 on the 16-unit diode and the low legs give 9} 60 105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Mca W=15 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l109 lab=ramp_a}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l110 lab=vbc}
@@ -59,9 +60,9 @@ T {pull-up to the source rail} 60 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=Mqa W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l121 lab=qa}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l122 lab=run_a}
-C {devices/lab_pin.sym} 20 780 0 1 {name=l123 lab=vbpsw}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l123 lab=vbpsw_high}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l124 lab=vss}
-T {pass, high legs} 60 705 0 0 0.2 0.2 {}
+T {pass, high legs, to their own diode} 60 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=Mka W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l125 lab=ha}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l126 lab=range}
@@ -92,18 +93,18 @@ C {devices/lab_pin.sym} 0 1530 0 1 {name=l142 lab=vss}
 T {four 0.56 pF units, common centroid; 2.25 pF centres the corners in the trim span} 60 1455 0 0 0.2 0.2 {}
 
 T {Half B} 700 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mlb[1:0] W=6 L=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mlb[1:0] W=3 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l201 lab=nb}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l202 lab=gb}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l203 lab=vdd}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l204 lab=vdd}
-T {low-range legs: master units, 5 uA} 760 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 150 0 0 {name=Mhb[14:0] W=0.95 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {low-range legs: 2 of the 8-unit diode, 5 uA; unit 3/3 in strong inversion for low noise} 760 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 150 0 0 {name=Mhb[15:0] W=0.95 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 180 0 1 {name=l205 lab=nb}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l206 lab=hb}
 C {devices/lab_pin.sym} 720 120 0 1 {name=l207 lab=vdd}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l208 lab=vdd}
-T {high-range legs: short L for little gate charge, 15 sized for a ratio near 8.5} 760 105 0 0 0.2 0.2 {}
+T {high-range legs: short unit for little gate charge; 16 on the 16-unit diode and the low legs give 9} 760 105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=Mcb W=15 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l209 lab=ramp_b}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l210 lab=vbc}
@@ -125,9 +126,9 @@ T {pull-up to the source rail} 760 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 750 0 0 {name=Mqb W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 720 0 1 {name=l221 lab=qb}
 C {devices/lab_pin.sym} 680 750 0 0 {name=l222 lab=run_b}
-C {devices/lab_pin.sym} 720 780 0 1 {name=l223 lab=vbpsw}
+C {devices/lab_pin.sym} 720 780 0 1 {name=l223 lab=vbpsw_high}
 C {devices/lab_pin.sym} 720 750 0 1 {name=l224 lab=vss}
-T {pass, high legs} 760 705 0 0 0.2 0.2 {}
+T {pass, high legs, to their own diode} 760 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=Mkb W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 870 0 1 {name=l225 lab=hb}
 C {devices/lab_pin.sym} 680 900 0 0 {name=l226 lab=range}
@@ -157,22 +158,24 @@ C {devices/lab_pin.sym} 700 1470 0 1 {name=l241 lab=ramp_b}
 C {devices/lab_pin.sym} 700 1530 0 1 {name=l242 lab=vss}
 T {four 0.56 pF units, common centroid; 2.25 pF centres the corners in the trim span} 760 1455 0 0 0.2 0.2 {}
 
-T {Wire estimates} 1400 -120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1400 0 0 0 {name=Cw1 value=2f m=1}
-C {devices/lab_pin.sym} 1400 -30 0 1 {name=l301 lab=na}
-C {devices/lab_pin.sym} 1400 30 0 1 {name=l302 lab=vss}
-C {devices/capa.sym} 1400 100 0 0 {name=Cw2 value=2f m=1}
-C {devices/lab_pin.sym} 1400 70 0 1 {name=l303 lab=ga}
-C {devices/lab_pin.sym} 1400 130 0 1 {name=l304 lab=vss}
-C {devices/capa.sym} 1400 200 0 0 {name=Cw3 value=2f m=1}
-C {devices/lab_pin.sym} 1400 170 0 1 {name=l305 lab=ha}
-C {devices/lab_pin.sym} 1400 230 0 1 {name=l306 lab=vss}
-C {devices/capa.sym} 1400 300 0 0 {name=Cw4 value=2f m=1}
-C {devices/lab_pin.sym} 1400 270 0 1 {name=l307 lab=nb}
-C {devices/lab_pin.sym} 1400 330 0 1 {name=l308 lab=vss}
-C {devices/capa.sym} 1400 400 0 0 {name=Cw5 value=2f m=1}
-C {devices/lab_pin.sym} 1400 370 0 1 {name=l309 lab=gb}
-C {devices/lab_pin.sym} 1400 430 0 1 {name=l310 lab=vss}
-C {devices/capa.sym} 1400 500 0 0 {name=Cw6 value=2f m=1}
-C {devices/lab_pin.sym} 1400 470 0 1 {name=l311 lab=hb}
-C {devices/lab_pin.sym} 1400 530 0 1 {name=l312 lab=vss}
+T {Gate-bias diodes} 2100 -120 0 0 0.3 0.3 {}
+T {Each range's legs copy a diode built of their own unit, so every ratio is a
+count of identical devices. The nfet sinks that feed them are in jujrc_vtoi.} 2100 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=Md[7:0] W=3 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l401 lab=vbpsw}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l402 lab=vbpsw}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l403 lab=vdd}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l404 lab=vdd}
+T {8 low-range units, 2.5 uA each; vbpsw stays 0.29 V above the sinks at ss_cold} 2160 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=Mdh[15:0] W=0.95 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 180 0 1 {name=l405 lab=dh}
+C {devices/lab_pin.sym} 2080 150 0 0 {name=l406 lab=vbpsw_high}
+C {devices/lab_pin.sym} 2120 120 0 1 {name=l407 lab=vdd}
+C {devices/lab_pin.sym} 2120 150 0 1 {name=l408 lab=vdd}
+T {16 high-range units, 2.5 uA each} 2160 105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=Mdc W=14 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 270 0 1 {name=l409 lab=dh}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l410 lab=vbc}
+C {devices/lab_pin.sym} 2120 330 0 1 {name=l411 lab=vbpsw_high}
+C {devices/lab_pin.sym} 2120 300 0 1 {name=l412 lab=vdd}
+T {leg cascode density, so the units see the legs' Vds} 2160 255 0 0 0.2 0.2 {}

@@ -47,6 +47,9 @@ T {rst_a} -95 45 0 0 0.15 0.15 {}
 B 5 -122.5 67.5 -117.5 72.5 {name=rst_b dir=in}
 L 4 -120 70 -100 70 {}
 T {rst_b} -95 65 0 0 0.15 0.15 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=vbpsw_high dir=in}
+L 4 -120 90 -100 90 {}
+T {vbpsw_high} -95 85 0 0 0.15 0.15 {}
 B 5 117.5 -112.5 122.5 -107.5 {name=ramp_a dir=out}
 L 4 100 -110 120 -110 {}
 T {ramp_a} 95 -115 0 1 0.15 0.15 {}

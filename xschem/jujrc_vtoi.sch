@@ -23,6 +23,7 @@ C {devices/ipin.sym} -500 -240 0 0 {name=p13 lab=trim0}
 C {devices/opin.sym} -500 -210 0 0 {name=p14 lab=vbp}
 C {devices/opin.sym} -500 -180 0 0 {name=p15 lab=vbc}
 C {devices/opin.sym} -500 -150 0 0 {name=p16 lab=vbpsw}
+C {devices/opin.sym} -500 -120 0 0 {name=p17 lab=vbpsw_high}
 
 T {Enable and power-down} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mie_p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -49,6 +50,12 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l4b lab=en}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l4c lab=vdd}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l4d lab=vdd}
 T {vbpsw off} 60 455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 500 0 0 {name=Mpd5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 530 0 1 {name=l4e lab=vbpsw_high}
+C {devices/lab_pin.sym} -320 500 0 0 {name=l4f lab=en}
+C {devices/lab_pin.sym} -280 470 0 1 {name=l4g lab=vdd}
+C {devices/lab_pin.sym} -280 500 0 1 {name=l4h lab=vdd}
+T {vbpsw_high off} -240 455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=Mpd3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l5a lab=vbc}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l5b lab=en}
@@ -170,19 +177,19 @@ C {devices/lab_pin.sym} 1980 350 0 0 {name=l25b lab=vbp}
 C {devices/lab_pin.sym} 2020 320 0 1 {name=l25c lab=vdd}
 C {devices/lab_pin.sym} 2020 350 0 1 {name=l25d lab=vdd}
 T {two units, 5 uA: halves the copy error} 2060 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=Mrn[1:0] W=1.5 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=Mrn[1:0] W=3 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 470 0 1 {name=l26a lab=vbr}
 C {devices/lab_pin.sym} 1980 500 0 0 {name=l26b lab=vbr}
 C {devices/lab_pin.sym} 2020 530 0 1 {name=l26c lab=vss}
 C {devices/lab_pin.sym} 2020 500 0 1 {name=l26d lab=vss}
-T {nfet unit 1.5/6: strong inversion, 9 um2; every sink repeats it} 2060 455 0 0 0.2 0.2 {}
+T {nfet unit 3/12: strong inversion, 36 um2 for low flicker; every sink repeats it} 2060 455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=Mb W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 730 0 1 {name=l27a lab=vbc}
 C {devices/lab_pin.sym} 1980 700 0 0 {name=l27b lab=vbc}
 C {devices/lab_pin.sym} 2020 670 0 1 {name=l27c lab=vdd}
 C {devices/lab_pin.sym} 2020 700 0 1 {name=l27d lab=vdd}
 T {10 uA/sq: vbc one Vsg plus 0.3 V below vdd} 2060 655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=Mbn W=1.5 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=Mbn W=3 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 820 0 1 {name=l28a lab=vbc}
 C {devices/lab_pin.sym} 1980 850 0 0 {name=l28b lab=vbn}
 C {devices/lab_pin.sym} 2020 880 0 1 {name=l28c lab=vss}
@@ -190,53 +197,31 @@ C {devices/lab_pin.sym} 2020 850 0 1 {name=l28d lab=vss}
 T {one nfet unit} 2060 805 0 0 0.2 0.2 {}
 
 T {Reference filter} 2000 950 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1050 0 0 {name=Rn[9:0] W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 1020 0 1 {name=l50a lab=vbr,fr[8:0]}
-C {devices/lab_pin.sym} 2000 1080 0 1 {name=l50b lab=fr[8:0],vbn}
+C {sky130_fd_pr/res_high_po.sym} 2000 1050 0 0 {name=Rn[4:0] W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1020 0 1 {name=l50a lab=vbr,fr[3:0]}
+C {devices/lab_pin.sym} 2000 1080 0 1 {name=l50b lab=fr[3:0],vbn}
 C {devices/lab_pin.sym} 1980 1050 0 0 {name=l50c lab=vss}
-T {109 kOhm; with Cn and the sink gates, 350 kHz at tt} 2060 1005 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=Cn W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1170 0 1 {name=l51a lab=vss}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l51b lab=vbn}
-C {devices/lab_pin.sym} 2020 1230 0 1 {name=l51c lab=vss}
-C {devices/lab_pin.sym} 2020 1200 0 1 {name=l51d lab=vss}
-T {gate capacitor, 3 pF: vbn, 0.84 V at tt, keeps it inverted} 2060 1155 0 0 0.2 0.2 {}
+T {54 kOhm into the 8 pF of sink gates: 350 kHz at tt} 2060 1005 0 0 0.2 0.2 {}
 T {The sinks see the master through this filter, so the noise of the OTA, the
-master and the reference copy is cut above about 350 kHz before it reaches vbpsw.} 2000 1300 0 0 0.2 0.2 {}
+master and the reference copy is cut above about 350 kHz before it reaches vbpsw.
+The sink gates are the filter capacitor. A lower corner would slow the bias start-up.} 2000 1300 0 0 0.2 0.2 {}
 
-T {Gate-bias driver vbpsw} 2500 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=Md[7:0] W=6 L=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 30 0 1 {name=l29a lab=vbpsw}
-C {devices/lab_pin.sym} 2480 0 0 0 {name=l29b lab=vbpsw}
-C {devices/lab_pin.sym} 2520 -30 0 1 {name=l29c lab=vdd}
-C {devices/lab_pin.sym} 2520 0 0 1 {name=l29d lab=vdd}
-T {8 master units: same density as vbp} 2560 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 150 0 0 {name=Mdh[15:0] W=6 L=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 180 0 1 {name=l30a lab=dh}
-C {devices/lab_pin.sym} 2480 150 0 0 {name=l30b lab=vbpsw}
-C {devices/lab_pin.sym} 2520 120 0 1 {name=l30c lab=vdd}
-C {devices/lab_pin.sym} 2520 150 0 1 {name=l30d lab=vdd}
-T {16 more in the high range} 2560 105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=Mdsw W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 270 0 1 {name=l31a lab=dh}
-C {devices/lab_pin.sym} 2480 300 0 0 {name=l31b lab=range}
-C {devices/lab_pin.sym} 2520 330 0 1 {name=l31c lab=vbpsw}
-C {devices/lab_pin.sym} 2520 300 0 1 {name=l31d lab=vss}
-T {drain switch: diode Vsg untouched} 2560 255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 500 0 0 {name=Ms[7:0] W=1.5 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Gate-bias sinks} 2500 -120 0 0 0.3 0.3 {}
+T {The diodes that these sinks feed sit in jujrc_ramp beside the legs that copy them.} 2500 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 500 0 0 {name=Ms[7:0] W=3 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 470 0 1 {name=l32a lab=vbpsw}
 C {devices/lab_pin.sym} 2480 500 0 0 {name=l32b lab=vbn}
 C {devices/lab_pin.sym} 2520 530 0 1 {name=l32c lab=vss}
 C {devices/lab_pin.sym} 2520 500 0 1 {name=l32d lab=vss}
-T {20 uA, low range} 2560 455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 650 0 0 {name=Msh[15:0] W=1.5 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {20 uA into the low-range diode} 2560 455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 650 0 0 {name=Msh[15:0] W=3 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 620 0 1 {name=l33a lab=sh}
 C {devices/lab_pin.sym} 2480 650 0 0 {name=l33b lab=vbn}
 C {devices/lab_pin.sym} 2520 680 0 1 {name=l33c lab=vss}
 C {devices/lab_pin.sym} 2520 650 0 1 {name=l33d lab=vss}
-T {40 uA more, high range} 2560 605 0 0 0.2 0.2 {}
+T {40 uA into the high-range diode} 2560 605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=Mssw W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 770 0 1 {name=l34a lab=vbpsw}
+C {devices/lab_pin.sym} 2520 770 0 1 {name=l34a lab=vbpsw_high}
 C {devices/lab_pin.sym} 2480 800 0 0 {name=l34b lab=range}
 C {devices/lab_pin.sym} 2520 830 0 1 {name=l34c lab=sh}
 C {devices/lab_pin.sym} 2520 800 0 1 {name=l34d lab=vss}
@@ -252,9 +237,6 @@ C {devices/lab_pin.sym} 3000 130 0 1 {name=l41b lab=vss}
 C {devices/capa.sym} 3000 200 0 0 {name=Cw3 value=2f m=1}
 C {devices/lab_pin.sym} 3000 170 0 1 {name=l42a lab=vbn}
 C {devices/lab_pin.sym} 3000 230 0 1 {name=l42b lab=vss}
-C {devices/capa.sym} 3000 300 0 0 {name=Cw4 value=2f m=1}
-C {devices/lab_pin.sym} 3000 270 0 1 {name=l43a lab=dh}
-C {devices/lab_pin.sym} 3000 330 0 1 {name=l43b lab=vss}
 C {devices/capa.sym} 3000 400 0 0 {name=Cw5 value=2f m=1}
 C {devices/lab_pin.sym} 3000 370 0 1 {name=l44a lab=sh}
 C {devices/lab_pin.sym} 3000 430 0 1 {name=l44b lab=vss}

@@ -62,5 +62,8 @@ T {vbc} 95 75 0 1 0.15 0.15 {}
 B 5 117.5 117.5 122.5 122.5 {name=vbpsw dir=out}
 L 4 100 120 120 120 {}
 T {vbpsw} 95 115 0 1 0.15 0.15 {}
+B 5 117.5 157.5 122.5 162.5 {name=vbpsw_high dir=out}
+L 4 100 160 120 160 {}
+T {vbpsw_high} 95 155 0 1 0.15 0.15 {}
 T {@symname} 0 -300 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 290 0 0 0.2 0.2 {hcenter=true}
