@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 SHELL     := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -16,7 +17,7 @@ LAYOUTS   := $(DRAWN:%=build/gds/%.gds)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN   := build/signoff/jujrc.sim.osc/spec/osc/tt
 
-.PHONY: all netlists layout typical test pytest signoff clean
+.PHONY: all netlists layout typical test pytest signoff crossings records clean
 
 all: netlists layout typical
 
@@ -48,6 +49,24 @@ signoff: netlists layout
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+
+# each block's shortest bench at the crossings of benches/crossings.toml
+crossings: netlists layout
+	@mkdir -p build/records
+	signoff sim benches/crossings.toml stability --at code=0,31 --at range=0,1 \
+	    --out build/records/crossings_stability | tee build/records/crossings_stability.txt
+	signoff sim benches/crossings.toml comp latch startup ramp trim_low trim_high \
+	    --out build/records/crossings | tee build/records/crossings.txt
+
+# current ratios and master shift at codes 0, 16 and 31, every corner
+records: netlists layout
+	@mkdir -p build/records
+	signoff sim signoff/jujrc.toml ratio osc --at code=0,16,31 \
+	    --out build/records/codes | tee build/records/codes.txt
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem

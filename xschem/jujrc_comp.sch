@@ -129,27 +129,3 @@ C {devices/lab_pin.sym} 1540 -290 0 1 {name=l74 lab=trip}
 C {devices/lab_pin.sym} 1540 -230 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1540 -260 0 1 {name=l76 lab=vss}
 T {strong pull-up, early switch} 1620 -330 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1960 -440 0 0 {name=Cw1 value=2f m=1}
-C {devices/lab_pin.sym} 1960 -470 0 1 {name=l77 lab=tail}
-C {devices/lab_pin.sym} 1960 -410 0 1 {name=l78 lab=vss}
-T {wire estimate} 2000 -445 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1960 -320 0 0 {name=Cw2 value=2f m=1}
-C {devices/lab_pin.sym} 1960 -350 0 1 {name=l79 lab=mirror}
-C {devices/lab_pin.sym} 1960 -290 0 1 {name=l80 lab=vss}
-T {wire estimate} 2000 -325 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1960 -200 0 0 {name=Cw3 value=2f m=1}
-C {devices/lab_pin.sym} 1960 -230 0 1 {name=l81 lab=stage1}
-C {devices/lab_pin.sym} 1960 -170 0 1 {name=l82 lab=vss}
-T {wire estimate} 2000 -205 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1960 -80 0 0 {name=Cw4 value=2f m=1}
-C {devices/lab_pin.sym} 1960 -110 0 1 {name=l83 lab=stage2}
-C {devices/lab_pin.sym} 1960 -50 0 1 {name=l84 lab=vss}
-T {wire estimate} 2000 -85 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1960 40 0 0 {name=Cw5 value=2f m=1}
-C {devices/lab_pin.sym} 1960 10 0 1 {name=l85 lab=en_b}
-C {devices/lab_pin.sym} 1960 70 0 1 {name=l86 lab=vss}
-T {wire estimate} 2000 35 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1960 160 0 0 {name=Cw6 value=2f m=1}
-C {devices/lab_pin.sym} 1960 130 0 1 {name=l87 lab=range_b}
-C {devices/lab_pin.sym} 1960 190 0 1 {name=l88 lab=vss}
-T {wire estimate} 2000 155 0 0 0.2 0.2 {}
