@@ -4,6 +4,9 @@ jujrc ramps A and B driven by the latch, both ranges
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/jujrc.spice
+.include $ROOT/build/netlist/jujrc_ota.spice
+.include $ROOT/build/netlist/jujrc_vtoi.spice
+.include $ROOT/build/netlist/jujrc_latch.spice
 .options klu
 .csparam supply = vdd
 
