@@ -23,14 +23,14 @@ set spine_gap    1.0
 set spine_pitch  0.6
 set spine_half   0.15
 
-set cap_size     16.65
-set cap_pitch    18.51
-set cap_height   17.05
+set cap_size     15.65
+set cap_pitch    [expr {$cap_size + 1.86}]
+set cap_height   [expr {$cap_size + 0.4}]
 set cap_channel  6.4
 
 # top plate of a generated unit, from the centre of its cell
 set plate_shift  0.73
-set plate_half   8.13
+set plate_half   [expr {$cap_size / 2.0 - 0.195}]
 set stub_offset  4.0
 set stub_half    0.8
 set trunk_offset 1.6

@@ -87,10 +87,10 @@ C {devices/lab_pin.sym} -20 1350 0 0 {name=l138 lab=rst_a}
 C {devices/lab_pin.sym} 20 1380 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l140 lab=vss}
 T {reset: 250 Ohm into 2 pF} 60 1305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=Ca[3:0] W=16.65 L=16.65 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=Ca[3:0] W=15.65 L=15.65 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l141 lab=ramp_a}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l142 lab=vss}
-T {four 0.56 pF units, common centroid; 2.25 pF centres the corners in the trim span} 60 1455 0 0 0.2 0.2 {}
+T {four 15.65 um units in common centroid; with the drawn wiring the corners sit in the middle of the trim span} 60 1455 0 0 0.2 0.2 {}
 
 T {Half B} 700 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mlb[1:0] W=3 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -153,10 +153,10 @@ C {devices/lab_pin.sym} 680 1350 0 0 {name=l238 lab=rst_b}
 C {devices/lab_pin.sym} 720 1380 0 1 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 720 1350 0 1 {name=l240 lab=vss}
 T {reset: 250 Ohm into 2 pF} 760 1305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=Cb[3:0] W=16.65 L=16.65 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=Cb[3:0] W=15.65 L=15.65 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1470 0 1 {name=l241 lab=ramp_b}
 C {devices/lab_pin.sym} 700 1530 0 1 {name=l242 lab=vss}
-T {four 0.56 pF units, common centroid; 2.25 pF centres the corners in the trim span} 760 1455 0 0 0.2 0.2 {}
+T {four 15.65 um units in common centroid; with the drawn wiring the corners sit in the middle of the trim span} 760 1455 0 0 0.2 0.2 {}
 
 T {Gate-bias diodes} 2100 -120 0 0 0.3 0.3 {}
 T {Each range's legs copy a diode built of their own unit, so every ratio is a

@@ -214,12 +214,12 @@ C {devices/lab_pin.sym} 2480 500 0 0 {name=l32b lab=vbn}
 C {devices/lab_pin.sym} 2520 530 0 1 {name=l32c lab=vss}
 C {devices/lab_pin.sym} 2520 500 0 1 {name=l32d lab=vss}
 T {20 uA into the low-range diode} 2560 455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 650 0 0 {name=Msh[15:0] W=3 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 650 0 0 {name=Msh[16:0] W=3 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 620 0 1 {name=l33a lab=sh}
 C {devices/lab_pin.sym} 2480 650 0 0 {name=l33b lab=vbn}
 C {devices/lab_pin.sym} 2520 680 0 1 {name=l33c lab=vss}
 C {devices/lab_pin.sym} 2520 650 0 1 {name=l33d lab=vss}
-T {40 uA into the high-range diode} 2560 605 0 0 0.2 0.2 {}
+T {42.5 uA into the 16-unit high-range diode, ratio 9.5} 2560 605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 800 0 0 {name=Mssw W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 770 0 1 {name=l34a lab=vbpsw_high}
 C {devices/lab_pin.sym} 2480 800 0 0 {name=l34b lab=range}
