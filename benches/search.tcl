@@ -2,8 +2,8 @@
 # search.tcl  trim search in one ngspice session
 # ------------------------------------------------------------------------------
 
-# string law: R(code) is proportional to (units - code)
-set units      65.7
+# string law: R(code) is proportional to (units - code), in trim units
+set units      61.5
 set max_codes  6
 set settle_tol 0.001
 

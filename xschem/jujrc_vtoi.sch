@@ -95,36 +95,36 @@ C {sky130_fd_pr/res_generic_po.sym} 1000 150 0 0 {name=Rg W=0.5 L=27.1 model=res
 C {devices/lab_pin.sym} 1000 120 0 1 {name=l11a lab=fb}
 C {devices/lab_pin.sym} 1000 180 0 1 {name=l11b lab=sf}
 T {2.9 kOhm generic: trims the string TC} 1060 105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=Rf[31:0] W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 270 0 1 {name=l12a lab=sf,f[30:0]}
-C {devices/lab_pin.sym} 1000 330 0 1 {name=l12b lab=f[30:0],t4}
+C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=Rf[30:0] W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 270 0 1 {name=l12a lab=sf,f[29:0]}
+C {devices/lab_pin.sym} 1000 330 0 1 {name=l12b lab=f[29:0],t4}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l12c lab=vss}
-T {fixed part, 32 units} 1060 255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 450 0 0 {name=R4[15:0] W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {fixed part, 31 units: with Rg, 33.7 trim units} 1060 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 450 0 0 {name=R4[15:0] W=0.69 L=1.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 420 0 1 {name=l13a lab=t4,b4[14:0]}
 C {devices/lab_pin.sym} 1000 480 0 1 {name=l13b lab=b4[14:0],t3}
 C {devices/lab_pin.sym} 980 450 0 0 {name=l13c lab=vss}
-T {bit 4, 16 units} 1060 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R3[7:0] W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {bit 4, 16 trim units} 1060 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R3[7:0] W=0.69 L=1.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 570 0 1 {name=l14a lab=t3,b3[6:0]}
 C {devices/lab_pin.sym} 1000 630 0 1 {name=l14b lab=b3[6:0],t2}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l14c lab=vss}
-T {bit 3, 8 units} 1060 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 750 0 0 {name=R2[3:0] W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {bit 3, 8 trim units} 1060 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 750 0 0 {name=R2[3:0] W=0.69 L=1.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 720 0 1 {name=l15a lab=t2,b2[2:0]}
 C {devices/lab_pin.sym} 1000 780 0 1 {name=l15b lab=b2[2:0],t1}
 C {devices/lab_pin.sym} 980 750 0 0 {name=l15c lab=vss}
-T {bit 2, 4 units} 1060 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 900 0 0 {name=R1[1:0] W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {bit 2, 4 trim units} 1060 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 900 0 0 {name=R1[1:0] W=0.69 L=1.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 870 0 1 {name=l16a lab=t1,b1}
 C {devices/lab_pin.sym} 1000 930 0 1 {name=l16b lab=b1,t0}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l16c lab=vss}
-T {bit 1, 2 units} 1060 855 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 1050 0 0 {name=R0 W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {bit 1, 2 trim units} 1060 855 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1050 0 0 {name=R0 W=0.69 L=1.44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 1020 0 1 {name=l17a lab=t0}
 C {devices/lab_pin.sym} 1000 1080 0 1 {name=l17b lab=vss}
 C {devices/lab_pin.sym} 980 1050 0 0 {name=l17c lab=vss}
-T {bit 0, one unit, 1.09 kOhm} 1060 1005 0 0 0.2 0.2 {}
+T {bit 0, one trim unit, 1.20 kOhm: 1.10 fixed units widen the span for mismatch} 1060 1005 0 0 0.2 0.2 {}
 
 T {Trim switches} 1500 330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 450 0 0 {name=S4 W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
