@@ -216,8 +216,9 @@ print period
 "
 foreach side {a b} {
     for {set k 1} {$k <= $crossings} {incr k} {
+        # the reference crossing is taken after the lower one, so both lie on one ramp
         append text "meas tran s0_$side$k when v(xdut.ramp_$side)=\$&below rise=$k td=$settle\n"
-        append text "meas tran s1_$side$k when v(xdut.ramp_$side)=\$&vx rise=$k td=$settle\n"
+        append text "meas tran s1_$side$k when v(xdut.ramp_$side)=\$&vx rise=1 td=s0_$side$k\n"
         append text "meas tran t_$side$k when v(xdut.trip_$side)=$half rise=1 td=s1_$side$k\n"
         append text "let slope_$side$k = 0.03 / (s1_$side$k - s0_$side$k)\n"
         append text "let delay_$side$k = t_$side$k - s1_$side$k\n"

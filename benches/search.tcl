@@ -62,6 +62,7 @@ proc close_session {} {
     puts $ng "quit"
     catch {close $ng}
     close $log
+    unset ng log
 }
 
 proc fail {message} {

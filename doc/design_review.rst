@@ -6,15 +6,18 @@ jujrc design review record
 =======
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only
-the requirements and the plan. Each finding below names the case that failed
-in the plan, how serious it is, what the first cut does about it and the run
-that covers it. A run that does not exist yet is named as missing. Figures
-named here come from the runs listed in the README results table.
+the requirements and the plan (findings DR1 to DR10). The first cut was then
+read as netlists and logs, and the changed plan went to a reviewer who had no
+part in it (findings R1 to R8). Each finding below names the case that failed,
+how serious it is, what the design does about it and the run that covers it.
+A run that does not exist yet is named as missing. Figures come from the runs
+listed in the README results table.
 
-2 Findings
-==========
+2 Findings on the plan
+======================
 
-The table lists the ten findings in the order in which they were raised.
+The table lists the ten findings on the plan in the order in which they were
+raised.
 
 .. list-table::
    :header-rows: 1
@@ -23,39 +26,37 @@ The table lists the ten findings in the order in which they were raised.
    * - Item
      - Failing case
      - Severity
-     - Fix in the first cut
+     - Fix
      - Covered by
    * - DR1
      - Switched source gates take 0.1 to 0.25 pC from the master's own node at
        every turn-on, so at 16 MHz the mean master current falls by 3 to 5 uA
        of 5 uA.
      - Serious
-     - The switched gates sit on vbpsw, made by its own diode-connected pfet
-       branch (8 master units, 16 more in the high range) fed by nfet sinks
-       from a copy of the master. The master and every static copy stay on vbp.
-     - osc bench, master_shift_pct at every corner, code 16 only (0.10 % at
-       tt, 0.29 % at ss_cold, 0.22 % at ff_hot). Its static reference
-       comes from an operating point that converges only by the transient
-       fallback (failure log, section 1.5). The run at code 0 and 31 does not
-       exist yet.
-       trim_high at every corner.
+     - The switched gates sit on vbpsw and vbpsw_high, made by diodes of their
+       own units in jujrc_ramp and fed by filtered nfet sinks in jujrc_vtoi.
+       The master and every static copy stay on vbp.
+     - master_shift_pct of the osc bench, against a static copy of the bias
+       in the same transient, at every corner; codes 0, 16 and 31 by
+       make records. f_high_trimmed at every corner.
    * - DR2
      - A linear 0.70 to 1.30 R0 string leaves ff_hot fast and ss_cold slow
        outside the trim range.
      - Serious
-     - The string spans 34.7 to 65.7 units of one res_high_po segment, that is
-       0.74 to 1.40 R0 in steps of 0.0213 R0. At tt code 16 gives 1.92 MHz
-       and 15.08 MHz, so both ranges trim a few codes above the centre.
+     - The string spans 33.7 to 67.9 trim units (a span of 2.02), each code
+       one trim unit of 1.20 kOhm. The capacitor units and the high-range
+       ratio were sized on the extracted core so that the corners sit in the
+       middle of the span.
      - trim_low and trim_high print the chosen code at every corner and
-       sample. The trim-range record at the crossings does not exist yet.
+       sample; the trim at the crossings by make crossings.
    * - DR3
      - An inverter on the first comparator stage reads tripped at ramp start
        at ff_hot.
      - Serious
      - nfet common-source second stage with a pfet load from vbp, then the
        inverter.
-     - comp bench, static_ok at tt, ss_cold and ff_hot (trip low at 0 V and at
-       vref - 20 mV, high at vref + 20 mV).
+     - comp bench, static_ok at every corner and at the crossings; function at
+       every corner.
    * - DR4
      - Floating trips at enable or power-up can set S and R together or leave
        phase A early.
@@ -65,32 +66,32 @@ The table lists the ten findings in the order in which they were raised.
        both gates are at vdd, both capacitors are shorted and clk is low. All
        phase signals come from one latch node.
      - startup bench (settle_us, first_valid_us) at every corner; latch bench
-       hold_ok and both_trips_phase; osc first_valid figures.
+       hold_ok and both_trips_phase at the crossings; osc first_valid figures.
    * - DR5
      - A loop bench of the OTA and converter alone misses range and the real
        bias load.
      - Serious
      - The stability bench loads the loop with jujrc_ramp (source A running)
        and both comparators, with code and range as parameters.
-     - stability bench, pm_deg at code 0 and 31, range 0 and 1, every corner.
+     - stability bench, pm_deg at code 0 and 31, range 0 and 1, every corner
+       and the crossings.
    * - DR6
      - Short restarted transients cannot bisect 32 codes at ss_cold.
      - Serious
-     - One ngspice session a sample drives the search by pipe: the code is
-       predicted from code 16 and the string law, then neighbours are tried,
-       at most six codes, each read only from two successive periods within
-       0.1 %. The corner measurement follows in the same session and the
-       master cascode threshold is printed before and after as a witness.
-     - trim_low and trim_high. One ss_cold sample is timed in the README.
+     - One ngspice session a sample drives the search by pipe (benches/search.tcl):
+       the code is predicted from code 16 and the string law, then
+       neighbours are tried, at most six codes, each read only from two
+       successive periods within 0.1 %. The corner measurement follows in the
+       same session with a mismatch witness before and after.
+     - trim_low and trim_high; the wall time of one sample is in the README.
    * - DR7
      - The idle cascode drains its source node, and refilling it shifts the
        ramp start.
      - Minor
      - The cascode is short and wide (W=15, L=0.15), so its node is small and
-       it runs in weak inversion. A first sizing (W=8, L=0.5) lost 2.6 ns at
-       the ramp start.
-     - The model's ramp simulation that measures tg does not exist yet.
-       trim_high at every corner covers its drift indirectly.
+       it runs in weak inversion.
+     - ramp bench, start_loss_low_ns and start_loss_high_ns on the extracted
+       ramp at every corner. The model's tg comes with the model.
    * - DR8
      - Pass and pull-up switches driven by one phase and its inverse overlap
        for about 100 ps.
@@ -98,34 +99,119 @@ The table lists the ten findings in the order in which they were raised.
      - Each gate has its own pass and pull-up; the latch drives them from
        separate non-overlapping signals with an interlock on the other side's
        reset.
-     - latch bench, gap_min_ps at every corner (at least 150 ps).
+     - latch bench, gap_min_ps at the crossings; master_shift_pct.
    * - DR9
      - One comparator tail cannot give both ranges the right current.
      - Minor
      - A switched range leg on each tail and on the second-stage load.
-     - comp bench, td_high_ns and td_low_ns at every corner; osc idd_high_ua.
+     - comp bench and comp_delay_high on the extracted comparator at every
+       corner; osc idd_high_ua.
    * - DR10
      - The comparator noise band read from .noise is too narrow by about a
        third.
      - Minor
      - The estimator integrates the input-referred density up to 1/(2 td),
        with td from the same corner's transient.
-     - pytest test_comparator_band_runs_to_half_the_inverse_delay; the
-       jitter benches print every term. The check against a seeded trrandom
-       transient does not exist yet.
+     - pytest test_comparator_band_runs_to_half_the_inverse_delay; the jitter
+       benches print every term; make jitter-check compares a seeded trrandom
+       transient with the estimate.
 
-3 Open points from the first cut
-================================
+3 Findings on the first cut
+===========================
 
-The comparator delay is 2.3 to 2.6 ns in the high range, above the 1.5 ns
-block target, so td plus tg exceeds the 2.5 ns of the high-range budget. The
-period is trimmed at 27 C, so only its drift over supply and temperature
-should reach the frequency rows, and the corner runs confirm that it moves
-them by less than 2 %. The high range misses for another reason: its short
-legs (L=0.5) do not hold their ratio to the L=1.2 master, which falls from
-9.76 at code 0 to 8.02 at code 31 and moves by 13 % between ss and ff, so the
-string cannot trim the ss_cold and the ff_hot samples to 16 MHz at 27 C
-(failure log, section 2.1). The
-gate-bias driver reaches 99 % of the source current about 4 ns after the
-phase edge rather than 2 ns, for the same reason: its sink is a fixed current.
-Both are recorded in the failure log.
+The table lists the eight findings on the first cut. R1 to R4 came from
+reading its netlists and logs, R5 to R8 from the reviewer's short ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 15 high-range legs (W=0.95, L=0.5) mirror a diode of W=6, L=1.2
+       units, so the ratio runs 9.76 to 8.02 over code at tt and 8.42 to 9.53
+       from ss to ff, and f_high_trimmed ends at 14.21 MHz at ss_cold and
+       17.29 MHz at ff_hot.
+     - Serious
+     - Each range's legs copy a gate-bias diode made of their own unit: 2 low
+       legs on 8 units (W=3, L=3), 16 high legs on a cascoded diode of 16
+       units (W=0.95, L=0.5) fed by 17 sink units. The high-to-low ratio holds
+       within 1.2 % over code and corner.
+     - ratio bench at codes 0, 16 and 31, every corner (make records);
+       f_high_trimmed at every corner and sample.
+   * - R2
+     - The jitter benches run at code 16, so ff_hot runs at 2.42 MHz, and a
+       trimmed ff_hot part reads about 350 to 365 ps, the worst corner.
+     - Serious
+     - Each jitter bench runs the trim search at 27 C and 1.8 V at its corner
+       and prints the code. The charging-current term was lowered from the
+       .noise contributions (failure log, section 2.2, attempt 3).
+     - jitter_low and jitter_high at every corner at the trimmed code, on
+       the extracted comparators and ramp.
+   * - R3
+     - The osc deck's operating point converges only by the transient
+       fallback, so master_shift_pct compares against an unsettled value.
+     - Minor
+     - A static copy of the bias cells runs in the same transient on its own
+       supply and reference, and gives the static master current.
+     - master_shift_pct at codes 0, 16 and 31, every corner (make records).
+   * - R4
+     - make, the README's first command, fails on a fresh machine without
+       matplotlib, and CI never runs make.
+     - Minor
+     - requirements.txt lists the imported packages. .ci/run installs them
+       and runs make and make test.
+     - .ci/run on a fresh clone with an empty HOME.
+   * - R5
+     - Long high-range units (W=6, L=1.2) raise the gate charge at each
+       turn-on from 0.07 to 0.38 pC and the ramp-start loss from 1.9 to
+       9.1 ns, so ss_cold cannot trim.
+     - Serious
+     - The high range keeps its short unit and gets its own cascoded diode of
+       that unit (R1).
+     - ramp bench start_loss_high_ns at every corner; master_shift_pct;
+       f_high_trimmed.
+   * - R6
+     - With long legs, hanging the switched gates on vbp stops the
+       oscillator, so the planned model fault is no catch.
+     - Serious
+     - The high range keeps short legs. With the diodes now inside
+       jujrc_ramp, the top-cell slip of vbp for vbpsw_high also puts the
+       high-range diode on the master node and clk stops in the high range at
+       tt, ss_cold and ff_hot (scratch runs of the ramp deck with the slip),
+       so the model fault must be another slip.
+     - The model fault's run at every corner, which comes with the model.
+   * - R7
+     - The netlist's capacitance is not the ramp's: 3 % short at tt and 13 %
+       short with the cap high.
+     - Serious
+     - The model will take C as I x dt / dV from the ramp's block simulation
+       with the extracted loads. The jitter benches already take C from an AC
+       measurement of the extracted idle ramp with a comparator attached.
+     - model_low and model_high at every corner, which come with the model.
+   * - R8
+     - The diode units drawn beside the legs sat in jujrc_vtoi's schematic,
+       and the plan put the MIM bottom plates on the ramp nets.
+     - Minor
+     - The diode units moved from jujrc_vtoi into jujrc_ramp. Top plates on
+       the ramp nets through metal4 stubs and metal5 trunks of equal length,
+       bottom plates on vss.
+     - LVS of jujrc_ramp in signoff run signoff/ramp.toml.
+
+4 Open points
+=============
+
+The drawn wiring costs time at each ramp start. On the extracted ramp the
+start loss at tt is 13.5 ns in the low range and 3.75 ns in the high range,
+against 8.6 and 2.35 ns on the schematic, mostly from the length of the
+full-width interleaved gate and cascode tracks. It is trimmed out at 27 C and
+its drift is inside the trimmed rows at every corner, but a two-dimensional
+unit array would shorten it. The ramp trunks run in metal5, because one
+metal layer cannot route the A B B A over B A A B array without the two ramps
+crossing. Magic extracts about 25 fF of metal4 over metal3 inside each MIM
+unit that the capm plate should shield, so the extracted ramp reads about 4 %
+high, and a part without it would trim about two codes lower.

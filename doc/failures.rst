@@ -149,9 +149,93 @@ grows by 1.3 each time no period is found.
 gives the static master current for master_shift_pct is taken with en held
 high, where the whole circuit has no stable DC solution. ngspice found it only
 by its transient fallback after gmin and source stepping failed (osc run at
-tt in CI), so the static value may be that of an unsettled node. Open: the
-figure is for the record only, and a static run with the latch held in one
-phase would give a sound reference.
+tt in CI), so the static value may be that of an unsettled node. Fix: the osc
+bench now carries a static copy of the bias cells (source A running into its
+closed reset, no switching) on its own supply and reference, and the static
+master current is its mean over the same 16 periods of the same transient.
+The shift at tt fell from 0.39 % (fallback reference) to 0.003 % (osc run at
+tt, before the layout).
+
+**Idle ramp copy on the bias.** After the gate-bias diodes moved into
+jujrc_ramp, the second ramp instance that the jitter bench uses to measure the
+ramp capacitance put eight more diode units on vbpsw, so every leg carried
+half its current in the noise deck and the source term read 62.6 ps instead
+of 106.9 ps at tt (jitter_low at tt, then a scratch .noise run with one ramp).
+Fix: the idle copy's vbpsw and vbpsw_high pins sit on vdd.
+
+**Supply in a control section.** The ramp deck used {vdd} inside .control,
+where it is not substituted, and every measure failed. Fix: .csparam.
+
+**Plot columns.** tools/plot_osc.py read the high-range file with the old
+column list after the static master was added, and stopped. Fix: the column
+list follows the range.
+
+1.6 Layout and extraction
+-------------------------
+
+**Gate straps on the diffusion.** Tcl integer division gave 7 for W=15 / 2 and
+0 for W=1 / 2, so gate straps of jujrc_comp landed on the source and drain
+strips and LVS found vdd shorted to en, range and stage2. Fix: every division
+by 2.0.
+
+**Metal1 area of short gates.** The kit generator draws the gate contact of a
+0.15 um gate with 0.067 um2 of metal1, under the 0.083 um2 rule (met1.6).
+Fix: a strap on the drain-side contact of those gates.
+
+**Stale saved cell.** A save left jujrc_comp.mag in the Magic folder, the next
+run loaded it back and gds write failed ("Failure to read entire subtree").
+Fix: the scripts write only the GDS.
+
+**Via1 not covered.** The first pad procedure left metal2 short of via1
+(met2.5). Fix: the pad reaches back from the strip end.
+
+**Slow first comparator floor plan.** With the nfet rows at the bottom and long
+trunks, stage1 carried about 21 fF, 10 fF of it coupling to the mirror node,
+and td_high was 5.5 ns at tt and ss_cold (signoff extract, then the comp
+bench). Fix: the mirror row faces down onto the pair so that stage1 is one
+straight metal2 line (3.56 ns), the generator's metal1 over each contact is
+replaced by pads at the strip ends (3.39 ns), MN3 is flipped so its gate meets
+stage1 in the shared channel (3.18 ns) and empty tracks sit beside stage2 and
+between ramp and vref (3.14 ns).
+
+**Ideal elements in a drawn schematic.** The first LVS of jujrc_ramp refused
+the wire estimates Cw1 to Cw6. Fix: a drawn cell drops its wire estimates.
+
+**Unbalanced gate nets.** The first extraction of jujrc_ramp gave gb 26 % more
+wiring than ga, hb 18 % more than ha and 37 fF of coupling on na against
+22 fF on nb, because the A and B tracks had different neighbours. Fix: the
+short A and B tracks share one height from opposite ends, the track orders
+were rearranged and empty tracks sit beside switched and cascode nodes. The
+worst remaining difference is 6 % (ha against hb).
+
+**Start loss grows with the drawn wiring.** On the extracted ramp the start
+loss at tt rose from 8.6 to 13.5 ns in the low range and from 2.35 to 3.75 ns
+in the high range (ramp bench, schematic against extracted). Removing the
+wiring capacitors net group by net group showed the high-range gate tracks
+(about 1.15 ns) and the cascode node (about 0.44 ns) as the cause, from the
+length of the full-width interleaved rows. The empty tracks above won back
+about 1 ns and 0.15 ns. Open: a two-dimensional unit array or metal3 gate
+tracks would shorten it. The trim takes the loss out at 27 C, and the trimmed
+rows are met at every corner.
+
+**Extra capacitance inside each MIM unit.** Magic extracts about 25 fF of
+metal4 over metal3 inside every cap_mim_m3_1 unit, in addition to the device
+itself (signoff extract of a lone generated unit). The capm plate lies between
+the two metals at the top plate's potential, so that field should not exist,
+and the extracted ramp reads about 4 % more capacitance than it should. It is
+equal on both sides, so the skew is unaffected. Not worked round: the sign-off
+netlist is Magic's, and the trim centring below was done on it, so a part
+without this term would trim about two codes lower.
+
+**Trim codes run out on the extracted core.** With the drawn wiring (about
+150 fF on each ramp) and the extracted comparators (0.8 ns slower in the high
+range), the low range needed codes 20 to 26 at tt and an ss_cold sample ran
+out of codes at 31 with 1.860 MHz, and the high range needed codes 22 to 27
+at tt (scratch run of trim_low and trim_high with the layout keys). Fix: the
+capacitor units shrink from 16.65 to 15.65 um and the high-range diode gets a
+seventeenth sink unit, a ratio of 9.5. One ff_hot sample of the high range
+then trimmed to code 0 (15.59 MHz, inside the limit), so the trim segments
+were lengthened by 10 % as well (section 2.1, attempt 8).
 
 2 Attempts at missed rows
 =========================
@@ -212,8 +296,40 @@ master's length, in narrower units repeated so that the gate charge per
 ampere grows only with L squared. The row stays open with this attempt as
 its best figure.
 
-2.2 jitter_low at tt
---------------------
+The design review of the first cut showed that long high-range units raise
+the gate charge at each turn-on from 0.07 to 0.38 pC and the ramp-start loss
+from 1.9 to 9.1 ns, so the attempts below keep the short unit and give it a
+diode of its own.
+
+**Attempt 5.** Each range's legs copy a gate-bias diode made of their own unit,
+moved from jujrc_vtoi into jujrc_ramp: the low range 2 legs on an 8-unit
+diode, the high range 15 legs (W=0.95, L=0.5) on a cascoded 16-unit diode fed
+by the 16 high-range sink units. The high-to-low current ratio then holds
+8.56 to 8.70 over codes 0, 16 and 31 at every corner (ratio bench). On the
+schematic all 15 samples trimmed inside the limits, 15.55 to 16.57 MHz, with
+codes 18 to 24 at tt, 26 to 31 at ss_cold and 3 to 12 at ff_hot (`signoff sim
+signoff/jujrc.toml trim_high`, schematic). One ss_cold sample used code 31.
+
+**Attempt 6.** 16 high-range legs for each side, a ratio of 9.1, to move the
+codes away from 31 and to give the interleaved row an even count. Not run on
+the schematic alone, because the layout followed at once.
+
+**Attempt 7.** The same circuit with jujrc_comp and jujrc_ramp extracted. The
+drawn wiring and the slower extracted comparator moved the typical part to
+codes 22 to 27, so the ss_cold samples would run out of codes (scratch run of
+trim_high with the layout keys, stopped after the tt samples).
+
+**Attempt 8.** Capacitor units of 15.65 um instead of 16.65 um and a
+seventeenth high-range sink unit, a ratio of 9.5. All 15 samples inside, 15.59
+to 16.65 MHz, with codes 13 to 22 at tt, 23 to 29 at ss_cold and 0 to 9 at
+ff_hot (scratch run of trim_high with the layout keys). One ff_hot sample at
+code 0 left no margin on the fast side, so the trim segments were lengthened
+by 10 % and the fixed part shortened by one unit, which widens the span from
+1.89 to 2.02 about the same centre. The final figures are in the README, from
+FINAL_RUN.
+
+2.2 jitter_low
+--------------
 
 **Attempt 1.** First cut with nfet mirror units W=1.5, L=6 and 2.25 pF ramp
 capacitors. The estimate was 417.7 ps at tt against 400 ps, made of a
@@ -231,3 +347,26 @@ reference copy above it no longer reaches vbpsw. The source term fell to
 291.5 ps at ff_hot, every corner inside the limit (`signoff sim
 signoff/jujrc.toml jitter_low --corner tt`, then ss_cold and ff_hot). The
 settling time after a supply ramp rose from 0.38 to 0.85 us at tt.
+
+**Attempt 3.** The jitter benches now run at the code that the trim search
+picks at their corner. At those codes the first cut would read about 350 ps
+at ff_hot, its worst corner. Per-device contributions of .noise (scratch
+runs with a summary at every point, weighted as the estimator weights them)
+gave for the source term at ff_hot: low-range legs 27 %, nfet reference
+diodes 11 %, OTA load 19 %, sinks 9 %, reference copy and master 15 %, filter
+resistor 6 %, low-range diode 7 %. The low-range unit became W=3, L=3 (strong
+inversion, half the thermal noise for the current, with vbpsw still 0.29 V
+above the sinks at ss_cold), the OTA load and second stage W=2, L=6 (gm under
+the pair's, less flicker) and the nfet unit W=3, L=12 (four times the area).
+The sink gates became the filter capacitor with 54 kOhm. On the schematic the
+source term fell from 140.5 to 106.9 ps at tt, and the estimate read 292.2 ps
+at tt (code 18), 243.5 ps at ss_cold (code 27) and 342.1 ps at ff_hot (code 5),
+where the comparator term was now the larger, 175 ps a crossing, 77 % of it
+from the nfet mirror load (`signoff sim signoff/jujrc.toml jitter_low`,
+schematic). The phase margin fell from 80 to 68 deg (still far above 45).
+
+**Attempt 4.** The extracted comparators and ramp. The drawn comparator is
+slower (td 8.5 ns against 6.0 ns at ff_hot in the low range), so its noise is
+integrated over a narrower band, and the estimate at ff_hot fell to 290.1 ps
+(scratch run of jitter_low with the layout keys, code 12, before the
+capacitor units shrank). The final figures are in the README, from FINAL_RUN.
