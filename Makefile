@@ -17,7 +17,7 @@ LAYOUTS   := $(DRAWN:%=build/gds/%.gds)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN   := build/signoff/jujrc.sim.osc/spec/osc/tt
 
-.PHONY: all netlists layout typical test pytest signoff crossings records clean
+.PHONY: all netlists layout typical jitter-check test pytest signoff crossings records clean
 
 all: netlists layout typical
 
@@ -34,6 +34,13 @@ typical: netlists
 	grep -E '^osc tt' build/osc_tt.txt | tr ',' '\n' | \
 	    grep -E 'f_(low|high)_mhz|duty_(low|high)_pct|idd_high_ua|clean_periods'
 	$(PYTHON) tools/plot_osc.py $(OSC_RUN) build/osc_tt.png
+
+# ------------------------------------------------------------------------------
+# Seeded-noise transient against the low-range jitter estimate, tt
+# ------------------------------------------------------------------------------
+
+jitter-check: netlists layout
+	signoff sim signoff/jujrc.toml jitter_check --corner tt | tee build/jitter_check_tt.txt
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -7,8 +7,8 @@ jujrc datasheet
 
 jujrc is a trimmable RC relaxation oscillator for the system clock of a
 microcontroller on SKY130. It runs at 2 MHz in the low range and at 16 MHz in
-the high range, selected by the range pin. Two 2.25 pF MIM capacitors are
-charged in turn from 0 V towards the 0.6 V reference. When a ramp reaches the
+the high range, selected by the range pin. Two MIM capacitors of four
+15.65 um units each (about 2.2 pF with the drawn wiring) are charged in turn from 0 V towards the 0.6 V reference. When a ramp reaches the
 reference its comparator switches the SR latch, which starts the other ramp
 and discharges the first.
 
@@ -78,24 +78,27 @@ high the same hold applies.
 3.2 Trim
 --------
 
-The string holds 34.7 units of res_high_po at code 31 and 65.7 units at code
-0, which is 0.74 to 1.40 of its centre value in steps of 0.0213. The code is
-chosen once for each range at 27 C and 1.8 V and held over supply and
-temperature, so a microcontroller stores one code for each range. The
-high-range current does not follow the string in proportion, because the
-high-range mirror ratio falls from 9.76 at code 0 to 8.02 at code 31 (tt), so
-the high range cannot be trimmed to 16 MHz on every ss and ff part.
+Each code switches one trim unit of res_high_po (1.20 kOhm), and the fixed
+part holds 33.7 trim units, so the string spans 33.7 units at code 31 to 67.9
+units at code 0, a span of 2.02. The code is chosen once for each range at
+27 C and 1.8 V and held over supply and temperature, so a microcontroller
+stores one code for each range. Each range's legs copy a diode built of their
+own unit, so the high range follows the string in proportion: its current is
+9.6 times the low range's, within 1.2 % over codes 0, 16 and 31 at every
+corner.
 
 4 Electrical characteristics
 ============================
 
 The table gives each figure with its corner and the run that made it. Every
-figure comes from the schematic (five xschem leaf cells with junction areas and
-estimated wire loads). No figure comes from the model or from an extracted
-layout yet. Runs are `signoff sim signoff/jujrc.toml BENCH --corner CORNER`
-of the current design. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V,
--40 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C). Trimmed figures
-cover five fixed-seed mismatch samples at each corner.
+figure is extracted: jujrc_comp and jujrc_ramp come from their layouts
+(capacitance only), and the other cells are schematics with junction areas
+and wire estimates. No figure comes from the model yet. The runs are those of
+the README (run A is `signoff run signoff/jujrc.toml`, run B the jitter
+benches, runs C and D the drawn cells' configurations), on 2026-12-24. The
+corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot
+(1.9 V, 85 C, low R and C). Trimmed figures cover five fixed-seed mismatch
+samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -103,69 +106,90 @@ cover five fixed-seed mismatch samples at each corner.
 
    * - Parameter
      - Condition
-     - Figure (schematic)
+     - Figure (extracted)
      - Run
    * - Frequency at code 16, low range
      - tt / ss_cold / ff_hot
-     - 1.921 / 1.568 / 2.417 MHz
-     - osc
+     - 1.937 / 1.621 / 2.386 MHz
+     - A (osc)
    * - Frequency at code 16, high range
      - tt / ss_cold / ff_hot
-     - 15.08 / 11.89 / 19.69 MHz
-     - osc
+     - 15.67 / 13.46 / 18.75 MHz
+     - A (osc)
    * - Frequency after trim, low range
      - every corner, 5 samples
-     - 1.965 to 2.017 MHz
-     - trim_low
+     - 1.963 to 2.019 MHz
+     - A (trim_low)
    * - Frequency after trim, high range
-     - tt, 5 samples
-     - 15.95 to 16.14 MHz
-     - trim_high
-   * - Frequency after trim, high range
-     - ss_cold / ff_hot, 5 samples
-     - 14.21 to 15.47 / 16.42 to 17.29 MHz (outside the limits, open)
-     - trim_high
+     - every corner, 5 samples
+     - 15.47 to 16.68 MHz
+     - A (trim_high)
+   * - Trimmed codes, low range / high range
+     - every corner, 5 samples
+     - 4 to 27 / 4 to 27
+     - A
    * - Duty cycle, both ranges
      - every corner, 5 samples
-     - 49.10 to 50.88 %
-     - trim_low, trim_high
+     - 49.39 to 51.20 %
+     - A
    * - Supply current, high range
      - tt / ss_cold / ff_hot, code 16
-     - 205.0 / 183.7 / 239.2 uA
-     - osc
+     - 211.2 / 193.6 / 242.1 uA
+     - A (osc)
    * - First valid edge after en, low range
      - tt / ss_cold / ff_hot
-     - 1.54 / 1.17 / 1.31 us
-     - osc
+     - 1.79 / 1.54 / 1.12 us
+     - A (osc)
    * - First valid edge after en, high range
      - tt / ss_cold / ff_hot
-     - 0.75 / 0.91 / 0.73 us
-     - osc
+     - 1.47 / 1.69 / 1.23 us
+     - A (osc)
    * - Bias settled after a supply ramp
      - tt / ss_cold / ff_hot
-     - 0.85 / 1.11 / 0.62 us
-     - startup
+     - 0.72 / 0.98 / 0.53 us
+     - A (startup)
    * - Period jitter, low range, steady-state estimate
-     - tt / ss_cold / ff_hot, code 16
-     - 342.7 / 389.3 / 291.5 ps rms
-     - jitter_low
+     - tt / ss_cold / ff_hot, trimmed code
+     - 263.2 / 232.1 / 303.7 ps rms
+     - B (jitter_low)
    * - Period jitter, high range, steady-state estimate
-     - tt / ss_cold / ff_hot, code 16
-     - 32.9 / 37.8 / 27.4 ps rms
-     - jitter_high
+     - tt / ss_cold / ff_hot, trimmed code
+     - 31.1 / 27.5 / 37.3 ps rms
+     - B (jitter_high)
    * - Phase margin of the V-to-I loop
      - every corner, code 0 and 31, both ranges
-     - 80.0 to 85.1 deg
-     - stability
+     - 68.2 to 73.1 deg
+     - A (stability)
+   * - Comparator delay at the high-range slope
+     - tt / ss_cold / ff_hot
+     - 3.14 / 3.15 / 2.97 ns
+     - C (comp)
+   * - Charge-time difference of ramps A and B
+     - every corner, 5 samples
+     - 1.53 to 6.51 %
+     - D, E (ramp)
 
-The supply current in the low range is not measured by any bench yet. The
-jitter benches run at code 16 rather than at the trimmed code. This gives a
-high estimate at ss_cold (1.57 MHz) and a low one at ff_hot (2.42 MHz).
+The supply current in the low range is not measured by any bench yet.
 
 5 Area
 ======
 
-No cell is drawn yet, so no area is reported.
+The drawn cells have the areas below, from the LVS runs of their
+configurations. The other cells are not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cell
+     - Area
+     - Run
+   * - jujrc_comp (placed twice)
+     - 1303.1 um2
+     - C
+   * - jujrc_ramp
+     - 8593.2 um2
+     - D
 
 6 Open items
 ============
