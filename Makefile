@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# Makefile  netlists, typical run and tests of jujrc
+# Makefile  netlists, layouts, typical run and tests of jujrc
 # ------------------------------------------------------------------------------
 
 SHELL     := /bin/bash
@@ -29,7 +29,7 @@ layout: $(LAYOUTS)
 # Oscillator at typical, both ranges
 # ------------------------------------------------------------------------------
 
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/jujrc.toml osc --corner tt | tee build/osc_tt.txt
 	grep -E '^osc tt' build/osc_tt.txt | tr ',' '\n' | \
 	    grep -E 'f_(low|high)_mhz|duty_(low|high)_pct|idd_high_ua|clean_periods'
@@ -95,8 +95,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # Drawn cells from their Magic scripts
 # ------------------------------------------------------------------------------
 
-# Magic writes the generated device cells into its working folder, so each
-# script runs in a folder of its own under build/magic.
+# Each script runs in a folder of its own under build/magic, so a cell that
+# Magic saves there is never read back by another script.
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds build/magic/$*
 	rm -f $@

@@ -7,6 +7,11 @@ jujrc whole oscillator, low range then high range
 .options klu
 .param code=16
 
+* Low codes run slower, so the low range runs longer below code 16 to keep
+* 16 clean periods after the first valid edge at ss_cold.
+.param low_stop = {12u + 6u * max(16 - code, 0) / 16}
+.csparam low_stop = low_stop
+
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
@@ -91,7 +96,7 @@ save v(clk) v(en) i(vdut) v(xdut.ramp_a) v(xdut.ramp_b) @m.xdut.xvtoi.xmmc.msky1
 
 * The high range needs a five times finer step for the same accuracy: a
 * 0.5 ns step moved its period by 0.8 % and scattered it by 0.2 % rms.
-tran 0.1n 12u 0 0.5n
+tran 0.1n $&low_stop 0 0.5n
 let master = @m.xdut.xvtoi.xmmc.msky130_fd_pr__pfet_01v8[id]
 wrdata osc_low.txt v(clk) v(en) i(vdut) master v(xdut.ramp_a) v(xdut.ramp_b)
 

@@ -84,7 +84,7 @@ units at code 0, a span of 2.02. The code is chosen once for each range at
 27 C and 1.8 V and held over supply and temperature, so a microcontroller
 stores one code for each range. Each range's legs copy a diode built of their
 own unit, so the high range follows the string in proportion: its current is
-9.6 times the low range's, within 1.2 % over codes 0, 16 and 31 at every
+9.6 times the low range's, within 1.5 % over codes 0, 16 and 31 at every
 corner.
 
 4 Electrical characteristics

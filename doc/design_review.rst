@@ -140,7 +140,7 @@ reading its netlists and logs, R5 to R8 from the reviewer's short ngspice runs.
      - Each range's legs copy a gate-bias diode made of their own unit: 2 low
        legs on 8 units (W=3, L=3), 16 high legs on a cascoded diode of 16
        units (W=0.95, L=0.5) fed by 17 sink units. The high-to-low ratio holds
-       within 1.2 % over code and corner.
+       within 1.5 % over code and corner.
      - ratio bench at codes 0, 16 and 31, every corner (make records);
        f_high_trimmed at every corner and sample.
    * - R2

@@ -166,6 +166,34 @@ Fix: the idle copy's vbpsw and vbpsw_high pins sit on vdd.
 **Supply in a control section.** The ramp deck used {vdd} inside .control,
 where it is not substituted, and every measure failed. Fix: .csparam.
 
+**Negative high-range slope.** The jitter bench counted the lower slope
+crossing and the reference crossing separately from the settling time, so when
+the run began inside a ramp the two came from different ramps, the high-range
+slope read negative at tt and the estimator stopped (jitter_high in
+`signoff run signoff/jujrc.toml` on commit 4f1050c). Fix: the reference
+crossing is taken after the lower one. The failure message then tried to write
+to the closed session log. Fix: closing a session forgets its handles.
+
+**Too few low-range periods at code 0.** The osc deck ran the low range for
+12 us, which holds only 15 clean periods at code 0 at tt (make records). Fix:
+below code 16 the low range runs up to 18 us.
+
+**Frozen current noise.** A current source with trrandom beside voltage
+trrandom sources drew its last sample after 12 ns and held it, visible only
+once the source was saved (jitter check, scratch runs). Fix: the ramp noise is
+a trrandom voltage through a VCCS, and the check measures every source in the
+run.
+
+**trrandom breakpoints.** Noise grids whose breakpoints met within a rounding
+error, a delay on a source or an enable edge off the grid stopped the transient
+with "timestep too small". Fix: all sources share one grid with no delay, and
+en rises at 0.2 us.
+
+**Numerical floor of the jitter check.** With the extracted core the
+noise-free period scattered by 72 ps rms at reltol 1e-3, so the first full
+check failed its own floor test (transient 201.7 ps against 221.5 ps
+expected). Fix: reltol 1e-4 in the check's deck, a floor of 3.0 ps.
+
 **Plot columns.** tools/plot_osc.py read the high-range file with the old
 column list after the static master was added, and stopped. Fix: the column
 list follows the range.

@@ -12,8 +12,9 @@ steady-state estimate from .noise and is never credited with it.
 
 The charging current is a copy of a reference current set by half the reference
 over a 5-bit trimmed resistor string, so to first order the frequency depends on
-R and C only. Trim is chosen once for each range at 27 C and 1.8 V and held over
-supply and temperature.
+R and C only. Each range's charging legs copy a gate-bias diode built of their
+own unit, so the range ratio is a count of identical devices. Trim is chosen
+once for each range at 27 C and 1.8 V and held over supply and temperature.
 
 ## 1 Block diagram
 
@@ -23,13 +24,13 @@ supply and temperature.
   ┌────▼────────┐ gate ┌───────────────────────────┐  │              │
   │ jujrc_ota   ├─────►│ jujrc_vtoi                │◄─┼── trim4..0   │
   │ Miller OTA  │◄─────┤ follower, trimmed string, │  │              │
-  └─────────────┘  fb  │ master, vbpsw driver      │  │              │
+  └─────────────┘  fb  │ master, filtered sinks    │  │              │
                        └─────────────┬─────────────┘  │              │
-                            vbp, vbc, vbpsw           │              │
+                          vbp, vbc, vbpsw, vbpsw_high │              │
                        ┌─────────────▼─────────────┐  │              │
              range ───►│ jujrc_ramp                │  │              │
-                       │ switched-bias sources,    │  │              │
-                       │ 2 x 2.25 pF, resets       │  │              │
+                       │ gate-bias diodes, legs,   │  │              │
+                       │ switches, 2 x 4 MIM units │  │              │
                        └──────┬─────────────┬──────┘  │              │
                         ramp_a│             │ramp_b   │              │
                        ┌──────▼────┐  ┌─────▼─────┐   │              │
@@ -45,7 +46,9 @@ supply and temperature.
 
 The five leaf cells are xschem schematics in `xschem/`; the top cell
 `spice/jujrc.spice` is hand-written SPICE that wires them and carries 10 fF of
-estimated wire load on every net between cells.
+estimated wire load on every net between cells. jujrc_comp and jujrc_ramp are
+drawn by the scripts in `layout/` and are simulated from their extracted
+layouts wherever they appear.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -58,80 +61,188 @@ estimated wire load on every net between cells.
 
 ## 2 Results
 
-Every figure below comes from the schematic: the five xschem leaf cells with
-junction areas and estimated wire loads, under the top cell. No figure comes
-from the model or from an extracted layout yet. Each was made on 2026-12-24 by
-`signoff sim signoff/jujrc.toml BENCH --corner CORNER` on the circuit of
-commit 78ef594, which later commits leave unchanged, with BENCH as given in
-the last column. Trimmed rows cover five
-fixed-seed mismatch samples at each corner and give the range over them.
+Every row below was simulated with jujrc_comp and jujrc_ramp extracted from
+their layouts (capacitance only) and jujrc_ota, jujrc_vtoi and jujrc_latch as
+schematics with junction areas and wire estimates. That is what "extracted
+core" means in the table. No figure comes from the model, which is not built
+yet. The runs were made on 2026-12-24 on the circuit of commit 4f1050c, which
+later commits leave unchanged:
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+- A: `signoff run signoff/jujrc.toml` (SIGNOFF OPEN, 39 min on 8 cores with
+  other work running; open only model_low and model_high, and the stretch row
+  jitter_high_stretch gave no value at tt because of a bench failure fixed in
+  commit 5d8379c).
+- B: `signoff sim signoff/jujrc.toml jitter_low jitter_high` on commit 5d8379c.
+- C: `signoff run signoff/comp.toml` (SIGNOFF PASS).
+- D: `signoff run signoff/ramp.toml` (SIGNOFF PASS; the locked row takes its
+  five mismatch samples at tt).
+- E: `signoff sim signoff/ramp.toml ramp --corner ss_cold,ff_hot --samples 5`,
+  for the record.
+
+Trimmed rows cover five fixed-seed mismatch samples at each corner and give the
+range over them.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typ, function | at least 16 clean periods | 16 | 16 | 16 | osc | met |
-| frequency at code 16, low | for the record | 1.921 MHz | 1.568 MHz | 2.417 MHz | osc | untrimmed |
-| frequency at code 16, high | for the record | 15.08 MHz | 11.89 MHz | 19.69 MHz | osc | untrimmed |
-| f_low_trimmed | 1.9 to 2.1 MHz | 1.980 to 2.010 | 1.965 to 2.017 | 1.967 to 1.979 | trim_low | met |
-| f_high_trimmed | 14.72 to 17.28 MHz | 15.95 to 16.14 | 14.21 to 15.47 | 16.42 to 17.29 | trim_high | missed at ss_cold and ff_hot, pending |
-| duty_low | 45 to 55 % | 49.42 to 50.78 | 49.42 to 50.88 | 49.42 to 50.71 | trim_low | met |
-| duty_high | 45 to 55 % | 49.17 to 49.93 | 49.15 to 49.95 | 49.10 to 49.89 | trim_high | met |
-| first_edge_low | at most 5 us | 1.54 us | 1.17 us | 1.31 us | osc | met |
-| first_edge_high | at most 5 us | 0.75 us | 0.91 us | 0.73 us | osc | met |
-| idd_high | at most 400 uA, tt | 205.0 uA | 183.7 uA | 239.2 uA | osc | met |
-| jitter_low (steady-state estimate) | at most 400 ps | 342.7 ps | 389.3 ps | 291.5 ps | jitter_low | met |
-| jitter_low_stretch | at most 100 ps | 342.7 ps | 389.3 ps | 291.5 ps | jitter_low | missed, stretch |
-| jitter_high_stretch (steady-state estimate) | at most 25 ps | 32.9 ps | 37.8 ps | 27.4 ps | jitter_high | missed, stretch |
-| vtoi_phase_margin | at least 45 deg | 82.6 to 82.7 | 85.0 to 85.1 | 80.0 to 80.1 | stability | met |
-| bias_startup | at most 3 us | 0.85 us | 1.11 us | 0.62 us | startup | met |
-| master_shift_pct (DR1) | for the record | 0.10 % | 0.29 % | 0.22 % | osc | record |
-| model_low, model_high | at most 1.5 % | not built | | | model | pending |
+| function_typ, function | at least 16 clean periods | 16 | 16 | 16 | A | met |
+| f_low_trimmed | 1.9 to 2.1 MHz | 2.008 to 2.019 | 1.967 to 2.013 | 1.963 to 1.987 | A | met |
+| f_high_trimmed | 14.72 to 17.28 MHz | 15.90 to 16.12 | 16.38 to 16.68 | 15.47 to 15.82 | A | met |
+| duty_low | 45 to 55 % | 49.45 to 50.77 | 49.46 to 50.80 | 49.39 to 50.77 | A | met |
+| duty_high | 45 to 55 % | 50.31 to 51.15 | 50.40 to 51.20 | 50.22 to 51.14 | A | met |
+| first_edge_low | at most 5 us | 1.79 | 1.54 | 1.12 | A | met |
+| first_edge_high | at most 5 us | 1.47 | 1.69 | 1.23 | A | met |
+| idd_high | at most 400 uA, tt | 211.2 | 193.6 (record) | 242.1 (record) | A | met |
+| jitter_low (steady-state estimate) | at most 400 ps | 263.2 | 232.1 | 303.7 | A, B | met |
+| jitter_low_stretch | at most 100 ps | 263.2 | 232.1 | 303.7 | A, B | missed, stretch |
+| jitter_high_stretch (steady-state estimate) | at most 25 ps | 31.1 | 27.5 | 37.3 | B | missed, stretch |
+| model_low, model_high | at most 1.5 % | not built | | | | pending |
+| vtoi_phase_margin | at least 45 deg | 70.4 to 70.6 | 72.9 to 73.1 | 68.2 to 68.5 | A | met |
+| bias_startup | at most 3 us | 0.72 | 0.98 | 0.53 | A | met |
+| comp_delay_high | at most 3.5 ns | 3.14 | 3.15 | 2.97 | C | met |
+| ramp_skew | at most 10 % | 2.18 to 5.71 | 2.60 to 6.51 (record) | 1.53 to 4.28 (record) | D, E | met |
 
-The jitter benches give steady-state estimates from .noise that take no
-credit for the switched biasing. They run at code 16, not at each corner's
-trimmed code. The ss_cold part then runs slower than a trimmed one (1.57 MHz),
-so its estimate is high, but the ff_hot part runs faster (2.42 MHz), so its
-estimate is lower than a trimmed part's would be. This stands in
-signoff/pending. The planted fault ota_miller_cap (tests/faults) runs in every
-`signoff run`, which fails unless vtoi_phase_margin catches it.
+The records below come from the same runs.
 
-The plot below shows clk and both ramps at tt and code 16, from the osc run at
-tt above (tools/plot_osc.py).
+| Record | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| frequency at code 16, low range | 1.937 MHz | 1.621 MHz | 2.386 MHz | A (osc) |
+| frequency at code 16, high range | 15.67 MHz | 13.46 MHz | 18.75 MHz | A (osc) |
+| trimmed codes, low range | 16 to 20 | 24 to 27 | 4 to 9 | A |
+| trimmed codes, high range | 16 to 19 | 24 to 27 | 4 to 8 | A |
+| jitter terms, low range, one half (comparator, source, kT/C) | 114.9, 102.9, 16.6 ps | 95.1, 94.0, 14.2 ps | 140.2, 114.2, 19.3 ps | B |
+| jitter bench code, low and high range | 18, 18 | 25, 25 | 6, 5 | B |
+| master_shift_pct (DR1), code 16 | 0.0018 % | 0.0011 % | 0.0014 % | A (osc) |
+| effective ramp capacitance, low range bench | 2.207 pF | 2.441 pF | 2.005 pF | B |
+| ramp start loss, low range, code 16, 5 samples | 13.1 to 14.0 ns | 13.0 to 14.1 ns | 13.3 to 14.2 ns | D, E |
+| ramp start loss, high range, code 16, 5 samples | 3.53 to 3.68 ns | 3.41 to 3.54 ns | 3.39 to 3.64 ns | D, E |
 
-![clk and both ramps at tt, schematic](doc/osc_tt.png)
+The jitter figures are steady-state estimates from .noise on the extracted
+comparators and ramp, at the code that the trim search picks at each corner.
+They take no credit for the switched biasing. The planted circuit fault
+ota_miller_cap (tests/faults) runs in every `signoff run` of
+signoff/jujrc.toml and was caught by vtoi_phase_margin in run A. The planted
+layout fault ramp_cap_swap was caught by LVS in run D.
 
-The trim search of one ss_cold sample (DR6) was timed by the run
-`signoff sim signoff/jujrc.toml trim_low --corner ss_cold`: its five samples
-ran in parallel and ended after 13 min 22 s of wall time, while three other
-single-thread simulations shared the 8 cores.
+One trim sample takes about 6 to 7 min of one core with the extracted core
+(trim_low at ss_cold, 393 s; trim_high at ss_cold, 409 s, in run A).
 
-The whole of `.ci/run` was then run once on a fresh clone of this design with
-an empty HOME. It ended `SIGNOFF OPEN` with exit 0, gave the same figures as
-the single runs above, caught the planted fault, and took 63 min on 8 cores
-(3527 s in the spec check), about twice the 30 minutes that CI aims at,
-because the trim benches dominate. This is open.
+The plot below shows clk and both ramps at tt and code 16 from the osc run at
+tt of run A (tools/plot_osc.py; `make` draws the same plot into build/).
 
-## 3 Set-up
+![clk and both ramps at tt, extracted core](doc/osc_tt.png)
+
+CI_TIME
+
+## 3 Layout
+
+jujrc_comp and jujrc_ramp are drawn by one Magic script each, with the kit's
+device generators placed and wired at computed coordinates. `make` builds the
+GDS into build/gds. The cell areas below are from runs C and D. Area is
+reported and does not gate.
+
+| Cell | Area | Matched sets |
+|---|---|---|
+| jujrc_comp | 1303.1 um2 | input pair A B B A with dummies, tail below; nfet mirror A B B A with dummies |
+| jujrc_ramp | 8593.2 um2 | capacitors A B B A over B A A B; low and high unit rows with the diode units at the centre and A and B interleaved about them, dummies at the ends |
+
+The ramp trunks of the capacitor array run in metal5 above metal4 stubs of
+equal length, because one metal layer cannot route the array without the two
+ramps crossing. Magic extracts about 25 fF of metal4 over metal3 inside each
+MIM unit that the capm plate should shield, so the extracted ramp reads about
+4 % high. The sign-off netlist is Magic's, and the trim was centred on it.
+
+![jujrc_comp](doc/jujrc_comp.png)
+
+![jujrc_ramp](doc/jujrc_ramp.png)
+
+## 4 Records outside CI
+
+These runs are too long for CI or are records only. Each was run once on the
+circuit of commit 4f1050c (later commits leave it unchanged), on 2026-12-24.
+
+**Crossings** (`make crossings`). Each block's shortest bench, with the drawn
+cells extracted, at three corners beyond the sign-off set: fast and hot at low
+supply (ff, 85 C, 1.7 V, R and C low), slow and cold with fast passives (ss,
+-40 C, 1.7 V, R and C low), and fast transistors with slow passives (ff, 85 C,
+1.9 V, R and C high). Every block worked and every figure that has a row met
+it, so no crossing row is kept open. The trim runs are one nominal sample.
+
+| Bench | Figure | ff 85 C 1.7 V RC low | ss -40 C 1.7 V RC low | ff 85 C 1.9 V RC high |
+|---|---|---|---|---|
+| stability | phase margin, code 0 and 31, both ranges | 68.8 to 69.0 deg | 67.3 to 67.7 deg | 73.6 to 73.8 deg |
+| comp | td high / low range, static levels | 3.04 / 9.72 ns, ok | 3.15 / 10.89 ns, ok | 2.97 / 9.51 ns, ok |
+| latch | least non-overlap, hold, sequence | 238 ps, ok, ok | 377 ps, ok, ok | 188 ps, ok, ok |
+| startup | bias settled | 0.74 us | 0.81 us | 0.63 us |
+| ramp | skew, code 16 nominal | 0.07 % | 0.69 % | 1.27 % |
+| trim_low | code, frequency at the crossing | 6, 1.944 MHz | 2, 2.002 MHz | 28, 1.992 MHz |
+| trim_high | code, frequency at the crossing | 5, 15.31 MHz | 2, 16.16 MHz | 27, 15.78 MHz |
+
+The passives-against-transistors crossings use codes 2 and 28, so the trim
+span keeps only a few codes in hand for mismatch there.
+
+**Codes 0, 16 and 31** (`make records`). The high-to-low current ratio and the
+master shift of DR1 at each corner.
+
+| Record | Code | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| high-to-low source current ratio | 0 / 16 / 31 | 9.607 / 9.603 / 9.620 | 9.620 / 9.631 / 9.740 | 9.620 / 9.611 / 9.610 |
+| master_shift_pct, high range | 0 / 16 / 31 | 0.0007 / 0.0018 / 0.0021 % | 0.0000 / 0.0011 / 0.0016 % | 0.0011 / 0.0014 / 0.0023 % |
+| frequency, low range | 0 / 16 / 31 | 1.449 / 1.937 / 2.814 MHz | 1.208 / 1.621 / 2.330 MHz | 1.790 / 2.386 / 3.453 MHz |
+| frequency, high range | 0 / 16 / 31 | 12.06 / 15.67 / 22.05 MHz | 10.42 / 13.46 / 18.94 MHz | 14.39 / 18.75 / 26.33 MHz |
+
+The osc runs at code 0 were made after the low range was lengthened below
+code 16 (commit of this record). At ss_cold and code 0 the high range gave 15
+clean periods of 16, because its period was still rising by 0.1 % a period
+at the end of the 4 us run. No trimmed part runs there (ss_cold trims to codes
+24 to 27). The high range settles with the time constant of the reference
+filter (about 0.7 us), so at tt and code 16 the period is still 0.3 % short of
+its final value 2.5 us after en.
+
+**Seeded-noise check of the jitter estimate** (`make jitter-check`, DR10). One
+low-range transient at tt (code 18, extracted core, reltol 1e-4) with seeded
+trrandom sources: a held Gaussian source on each comparator's reference input,
+held for td (9.25 ns) with the rms of the comparator term times the slope, and
+a white current on each ramp with the density that gives the source term. The
+sources were measured in the run (218.4 ps expected from them against 218.1 ps
+from the printed terms). Over 305 clean periods (standard error of the rms
+4.1 %) the period jitter was 179.5 ps against the expected 218.1 ps for
+independent halves, a ratio of 0.82 +/- 0.03. The noise-free floor was 3.0 ps.
+The estimator's own figure, with kT/C and the charging-current terms fully
+correlated, is 263.2 ps. The shortfall is not an error in the estimator's
+arithmetic. It is probably the comparator, which averages the held reference
+noise over its own delay rather than passing its full rms, so the estimate
+errs on the safe side. That split was not proven: runs with the comparator
+sources alone and with the source noise alone were not made. The run took
+55 min of wall time.
+
+## 5 Set-up
 
 ```
-make          # netlists from xschem, then the oscillator at typical (frequency, duty, current, build/osc_tt.png)
+make          # netlists, layouts, then the oscillator at typical (build/osc_tt.png)
 make test     # pytest, then signoff run on every configuration in signoff/
+make crossings      # each block's shortest bench at the crossing corners
+make records        # current ratios and master shift at codes 0, 16 and 31
+make jitter-check   # seeded-noise transient against the low-range estimate
 ```
 
-The project needs ngspice 45, xschem, the sky130A PDK under `$PDK_ROOT`, tclsh,
-python3 with pytest (and matplotlib for the plot), and `signoff`, the sign-off
-command installed on the design machines. signoff runs the benches at every
-corner and holds each figure to the specification; only a last line of
-`SIGNOFF PASS` is signed off. Items not met yet are listed, with their reasons,
-in `signoff/pending`, which CI prints.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, the sky130A PDK
+under `$PDK_ROOT`, tclsh, python3 with the packages of `requirements.txt`
+(`.ci/run` installs them), and `signoff`, the sign-off command installed on the
+design machines. signoff runs the benches at every corner, checks DRC, LVS and
+extraction of the drawn cells, and holds each figure to the specification;
+only a last line of `SIGNOFF PASS` is signed off. Items not met yet are listed,
+with their reasons, in `signoff/pending`, which CI prints.
 
-## 4 Contents
+## 6 Contents
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols: jujrc_ota, jujrc_vtoi, jujrc_ramp, jujrc_comp, jujrc_latch |
 | `spice/jujrc.spice` | top cell |
-| `benches/` | ngspice decks and Tcl command benches; `*_post.py` turn waveforms into figures |
+| `layout/` | Magic scripts of the drawn cells |
+| `benches/` | ngspice decks and Tcl command benches; `*_post.py` turn waveforms into figures; `crossings.toml` holds the crossing corners |
 | `python/jujrc/` | jitter estimator and clock measurements (product code, tested in `tests/`) |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tools/` | plots of the typical run and of the layouts |
 | `doc/` | datasheet, design review record, failure log, plots |
