@@ -191,7 +191,7 @@ master shift of DR1 at each corner.
 | frequency, high range | 0 / 16 / 31 | 12.06 / 15.67 / 22.05 MHz | 10.42 / 13.46 / 18.94 MHz | 14.39 / 18.75 / 26.33 MHz |
 
 The osc runs at code 0 were made after the low range was lengthened below
-code 16 (commit of this record). At ss_cold and code 0 the high range gave 15
+code 16 (commit 6134c8f). At ss_cold and code 0 the high range gave 15
 clean periods of 16, because its period was still rising by 0.1 % a period
 at the end of the 4 us run. No trimmed part runs there (ss_cold trims to codes
 24 to 27). The high range settles with the time constant of the reference
