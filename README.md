@@ -131,7 +131,14 @@ tt of run A (tools/plot_osc.py; `make` draws the same plot into build/).
 
 ![clk and both ramps at tt, extracted core](doc/osc_tt.png)
 
-CI_TIME
+The whole of `.ci/run` was then run once on a fresh clone of commit 0128994
+with an empty HOME, on this 8-core machine with nothing else running. It ran
+`make` and `make test` (60 pytest cases passed), ended SIGNOFF PASS on
+signoff/comp.toml and signoff/ramp.toml and SIGNOFF OPEN on signoff/jujrc.toml
+with only model_low and model_high open, caught both planted faults, gave the
+same figures as runs A to D (jitter_high_stretch included), and took 44 min
+43 s, of which `make` and `make test` took 2681 s. That is over the 30 minutes
+that CI aims at, because the 30 trim searches dominate.
 
 ## 3 Layout
 
