@@ -353,8 +353,10 @@ to 16.65 MHz, with codes 13 to 22 at tt, 23 to 29 at ss_cold and 0 to 9 at
 ff_hot (scratch run of trim_high with the layout keys). One ff_hot sample at
 code 0 left no margin on the fast side, so the trim segments were lengthened
 by 10 % and the fixed part shortened by one unit, which widens the span from
-1.89 to 2.02 about the same centre. The final figures are in the README, from
-FINAL_RUN.
+1.89 to 2.02 about the same centre. With that, all 15 samples trimmed to 15.47
+to 16.68 MHz with codes 16 to 19 at tt, 24 to 27 at ss_cold and 4 to 8 at
+ff_hot (`signoff run signoff/jujrc.toml` on commit 4f1050c, run A of the
+README, and the same in the CI run of commit 0128994). The row is met.
 
 2.2 jitter_low
 --------------
@@ -397,4 +399,7 @@ schematic). The phase margin fell from 80 to 68 deg (still far above 45).
 slower (td 8.5 ns against 6.0 ns at ff_hot in the low range), so its noise is
 integrated over a narrower band, and the estimate at ff_hot fell to 290.1 ps
 (scratch run of jitter_low with the layout keys, code 12, before the
-capacitor units shrank). The final figures are in the README, from FINAL_RUN.
+capacitor units shrank). With the final core the estimate reads 263.2 ps at tt
+(code 18), 232.1 ps at ss_cold (code 25) and 303.7 ps at ff_hot (code 6), under
+the 320 ps target at the worst corner (`signoff run signoff/jujrc.toml` on
+commit 4f1050c, and the same in the CI run of commit 0128994).
