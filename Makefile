@@ -8,6 +8,7 @@ PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON    ?= python3
+SIM_JOBS  ?= $(shell nproc)
 
 CELLS     := jujrc_ota jujrc_vtoi jujrc_ramp jujrc_comp jujrc_latch
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
@@ -17,7 +18,8 @@ LAYOUTS   := $(DRAWN:%=build/gds/%.gds)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN   := build/signoff/jujrc.sim.osc/spec/osc/tt
 
-.PHONY: all netlists layout typical jitter-check test pytest signoff crossings records clean
+.PHONY: all netlists layout typical jitter-check test model-test pytest signoff crossings records \
+        model-agreement model-records clean
 
 all: netlists layout typical
 
@@ -46,7 +48,15 @@ jitter-check: netlists layout
 # Tests
 # ------------------------------------------------------------------------------
 
-test: netlists layout pytest signoff
+test: netlists layout model-test pytest signoff
+
+# known answers of the SystemVerilog model; the error cases of vvp are in
+# tests/test_model_sv.py
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/jujrc_model_tb.vvp model/jujrc_model.sv model/jujrc_model_tb.sv
+	vvp -n build/model/jujrc_model_tb.vvp | tee build/model/jujrc_model_tb.txt
+	iverilog -g2012 -o build/model/jujrc_model_run.vvp model/jujrc_model.sv model/jujrc_model_run.sv
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -74,6 +84,45 @@ records: netlists layout
 	@mkdir -p build/records
 	signoff sim signoff/jujrc.toml ratio osc --at code=0,16,31 \
 	    --out build/records/codes | tee build/records/codes.txt
+
+# model against the transistors at codes 0 and 31, every corner
+model-agreement: netlists layout model-test
+	@mkdir -p build/records
+	signoff sim signoff/jujrc.toml model --at code=0,31 -j $(SIM_JOBS) \
+	    --out build/records/model_codes | tee build/records/model_codes.txt
+
+# trim sweeps, accumulated jitter and drift on the model; the plots go to doc/
+model-records: build/records/model_blocks.txt build/records/model_drift.txt \
+               build/records/model_ends.txt model-test
+	$(PYTHON) tools/model_records.py trim build/records/model_blocks/spec/model_blocks/*/jujrc.params \
+	    --out-text build/records/model_trim.txt --out-png doc/model_trim.png
+	$(PYTHON) tools/model_records.py drift build/records/model_drift/spec/model_blocks/*/jujrc.params \
+	    --code 18 --ends build/records/model_ends/spec/model/*/command.log \
+	    --out-text build/records/model_drift.txt --out-png doc/model_drift.png
+	$(PYTHON) tools/model_records.py accumulated build/records/model_blocks/spec/model_blocks/*/jujrc.params \
+	    --out-text build/records/model_accumulated.txt --out-png doc/model_accumulated.png
+
+# Parameter sets of the model: code 16 at every corner, the trimmed code at tt
+# over temperature and supply, and the transistor runs at the ends of that span.
+build/records/model_blocks.txt: | netlists layout
+	@mkdir -p build/records
+	signoff sim signoff/jujrc.toml model_blocks -j $(SIM_JOBS) \
+	    --out build/records/model_blocks | tee $@.part
+	mv $@.part $@
+
+build/records/model_drift.txt: | netlists layout
+	@mkdir -p build/records
+	signoff sim signoff/jujrc.toml model_blocks --corner tt --at code=18 \
+	    --at temp=-40,27,85 --at vdd=1.7,1.8,1.9 -j $(SIM_JOBS) \
+	    --out build/records/model_drift | tee $@.part
+	mv $@.part $@
+
+build/records/model_ends.txt: | netlists layout
+	@mkdir -p build/records
+	signoff sim signoff/jujrc.toml model --corner tt --at code=18 \
+	    --at temp=-40,85 --at vdd=1.7,1.9 -j $(SIM_JOBS) \
+	    --out build/records/model_ends | tee $@.part
+	mv $@.part $@
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem

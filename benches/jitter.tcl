@@ -36,155 +36,19 @@ lassign [search_code $target] code f16 codes_tried
 close_session
 
 # ------------------------------------------------------------------------------
-# Shared deck parts
+# Comparator and charging source noise
 # ------------------------------------------------------------------------------
 
-proc head {title} {
-    global env root vdd range_level code
-    set text "$title
-.include $env(SIGNOFF_HEADER)
-.include $env(SIGNOFF_NETLIST)
-.include $root/spice/jujrc.spice
-vdut     vdd_dut  0  $vdd
-vlogic   vdd_log  0  $vdd
-vref     vref_src 0  0.6
-rref     vref_src vref 1k
-vrange_n range_n  0  [expr {$range_level ? 0 : $vdd}]
-xrange   range_n  0 0 vdd_log vdd_log range  sky130_fd_sc_hd__inv_1
-"
-    foreach bit {4 3 2 1 0} {
-        append text "vtrim${bit}_n trim${bit}_n 0 [expr {($code >> $bit) & 1 ? 0 : $vdd}]\n"
-        append text "xtrim$bit trim${bit}_n 0 0 vdd_log vdd_log trim$bit sky130_fd_sc_hd__inv_1\n"
-    }
-    return $text
-}
-
-# the bias that every noise deck shares: OTA and voltage-to-current converter
-set bias "
-ven_n    en_n     0  0
-xen      en_n     0 0 vdd_log vdd_log en     sky130_fd_sc_hd__inv_1
-xota     vdd_dut 0 en vdiv fb gate jujrc_ota
-xvtoi    vdd_dut 0 en range vref gate fb vdiv trim4 trim3 trim2 trim1 trim0 vbp vbc vbpsw vbpsw_high
-+        jujrc_vtoi
-cw_vdiv  vdiv 0 10f
-cw_fb    fb 0 10f
-cw_gate  gate 0 10f
-cw_vbp   vbp 0 10f
-cw_vbc   vbc 0 10f
-cw_vbpsw vbpsw 0 10f
-cw_vbpsw_high vbpsw_high 0 10f
-"
-
-proc run {name text} {
-    global dir
-    set deck [file join $dir $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    if {[catch {exec ngspice -b $deck > [file join $dir $name.log] 2>@1} message]} {
-        fail "ngspice $name: $message"
-    }
-    set handle [open [file join $dir $name.log]]
-    set log [read $handle]
-    close $handle
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} { fail "$name: $line" }
-    }
-    return $log
-}
-
-proc figure {log name} {
-    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-        fail "no value for $name"
-    }
-    return $value
-}
-
-# ------------------------------------------------------------------------------
-# Comparator noise at its trip point
-# ------------------------------------------------------------------------------
+source [file join $root benches blocks.tcl]
 
 set half [expr {$vdd / 2.0}]
-set text [head "jujrc comparator noise at the trip point"]
-append text $bias
-append text "
-vramp    ramp  0  dc 0.6 ac 1
-xcomp    vdd_dut 0 en vbp range vref ramp trip jujrc_comp
-ctrip    trip 0 15f
-.control
-set num_threads=1
-* Each sweep point needs gmin stepping at the cold and hot corners, so the
-* trip point is found in three short sweeps rather than one fine one.
-dc vramp 0.5 0.7 2m
-meas dc coarse when v(trip)=$half cross=1
-let low = coarse - 2m
-let high = coarse + 2m
-dc vramp \$&low \$&high 40u
-meas dc middle when v(trip)=$half cross=1
-let low = middle - 40u
-let high = middle + 40u
-dc vramp \$&low \$&high 0.5u
-meas dc fine when v(trip)=$half cross=1
-alter vramp dc=\$&fine
-op
-let trip_level = v(trip)
-print trip_level
-noise v(trip) vramp dec 20 10 10g
-setplot previous
-wrdata comparator_noise.txt inoise_spectrum
-.endc
-.end"
-set log [run comparator_noise $text]
+set log [run comparator_noise [comparator_noise_deck]]
 set level [figure $log trip_level]
 if {$level < 0.1 * $vdd || $level > 0.9 * $vdd} {
     fail "comparator not at its trip point: trip at $level V"
 }
 
-# ------------------------------------------------------------------------------
-# Charging current noise with the converter in place, and the ramp capacitance
-# ------------------------------------------------------------------------------
-
-set text [head "jujrc charging source noise, phase A held at 0.3 V"]
-append text $bias
-append text "
-vrun_a   run_a    0  $vdd
-vpu_a_n  pu_a_n   0  $vdd
-vrst_a   rst_a    0  0
-vrun_b   run_b    0  0
-vpu_b_n  pu_b_n   0  0
-vrst_b   rst_b    0  $vdd
-xramp    vdd_dut 0 range vbpsw vbc run_a run_b pu_a_n pu_b_n rst_a rst_b vbpsw_high ramp_a ramp_b
-+        jujrc_ramp
-vhold    ramp_a   hold  0
-vlevel   hold     0  0.3
-hsense   sense    0  vhold 1
-rsense   sense    0  1g
-
-* An idle copy whose open ramp node gives the capacitance. Its gate-bias
-* diodes sit on vdd, because on vbpsw they would take half of every leg's current.
-vidle    idle     0  0
-xcap     vdd_dut 0 range vdd_dut vbc idle idle idle idle idle idle vdd_dut cap_a cap_b
-+        jujrc_ramp
-xcompc   vdd_dut 0 en vbp range vref cap_a trip_c jujrc_comp
-rleak    cap_a    0  1g
-iprobe   0  cap_a  dc 0 ac 1
-
-* only the output noise is read, so the input may be any source
-vnoise   noise_in 0  dc 0 ac 1
-rnoise   noise_in 0  1k
-.control
-set num_threads=1
-op
-noise v(sense) vnoise dec 20 10 10g
-setplot previous
-wrdata source_noise.txt onoise_spectrum
-setplot const
-ac lin 1 1meg 1meg
-let ramp_cap = 1/(2*pi*1meg*mag(v(cap_a)))
-print ramp_cap
-.endc
-.end"
-set log [run source_noise $text]
+set log [run source_noise [source_noise_deck]]
 set capacitance [figure $log ramp_cap]
 
 # ------------------------------------------------------------------------------

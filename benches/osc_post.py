@@ -40,9 +40,9 @@ def main():
         figures[f"f_{name}_mhz"] = 1e-6 / mean
         figures[f"duty_{name}_pct"] = 100.0 * sum(duties) / len(duties)
         figures[f"first_valid_{name}_us"] = delay * 1e6
+        idd = [-i for i in columns["idd"]]
+        figures[f"idd_{name}_ua"] = 1e6 * clock.mean_over_periods(time, idd, rises, IDD_PERIODS)
         if name == "high":
-            idd = [-i for i in columns["idd"]]
-            figures["idd_high_ua"] = 1e6 * clock.mean_over_periods(time, idd, rises, IDD_PERIODS)
             moving = clock.mean_over_periods(time, columns["master"], rises, IDD_PERIODS)
             static = clock.mean_over_periods(time, columns["master_static"], rises, IDD_PERIODS)
             figures["master_shift_pct"] = 100.0 * (moving / static - 1.0)

@@ -11,7 +11,8 @@ read as netlists and logs, and the changed plan went to a reviewer who had no
 part in it (findings R1 to R8). Each finding below names the case that failed,
 how serious it is, what the design does about it and the run that covers it.
 A run that does not exist yet is named as missing. Figures come from the runs
-listed in the README results table.
+listed in the README results table. The model and its bench were then
+read against the transistor records (findings M1 and M2).
 
 2 Findings on the plan
 ======================
@@ -183,16 +184,27 @@ reading its netlists and logs, R5 to R8 from the reviewer's short ngspice runs.
        jujrc_ramp, the top-cell slip of vbp for vbpsw_high also puts the
        high-range diode on the master node and clk stops in the high range at
        tt, ss_cold and ff_hot (scratch runs of the ramp deck with the slip),
-       so the model fault must be another slip.
-     - The model fault's run at every corner, which comes with the model.
+       so the model fault is another top-cell slip: the trim bus reaches the
+       converter in reversed bit order (tests/faults/trim_bus_reversed.patch),
+       so code 16 sets code 1. The block benches wire the converter's trim
+       pins themselves and cannot see it. The faulted oscillator still runs
+       and is measured in both ranges: 31.5 / 30.6 % error at ss_cold and
+       30.7 / 29.1 % at ff_hot (`signoff sim signoff/jujrc.toml model` on a
+       patched copy, low / high range).
+     - The fault trim_bus_reversed, aimed at model_high, in every
+       `signoff run signoff/jujrc.toml` at every corner.
    * - R7
      - The netlist's capacitance is not the ramp's: 3 % short at tt and 13 %
        short with the cap high.
      - Serious
-     - The model will take C as I x dt / dV from the ramp's block simulation
-       with the extracted loads. The jitter benches already take C from an AC
-       measurement of the extracted idle ramp with a comparator attached.
-     - model_low and model_high at every corner, which come with the model.
+     - The model bench takes C as I x dt / dV: I from the static sources
+       with the converter in place and the ramp held at 0.35 V, dt / dV from
+       0.2 to 0.5 V of a ramp driven by the real latch with both extracted
+       comparators and the top cell's wire loads attached. At code 16 this
+       gives 2.196 pF at tt, 2.453 pF at ss_cold and 1.959 pF at ff_hot in
+       the low range, and the kT/C term uses the same value.
+     - model_low and model_high at every corner (0.34 / 0.47 % at tt,
+       `signoff sim signoff/jujrc.toml model --corner tt`).
    * - R8
      - The diode units drawn beside the legs sat in jujrc_vtoi's schematic,
        and the plan put the MIM bottom plates on the ramp nets.
@@ -202,7 +214,43 @@ reading its netlists and logs, R5 to R8 from the reviewer's short ngspice runs.
        bottom plates on vss.
      - LVS of jujrc_ramp in signoff run signoff/ramp.toml.
 
-4 Open points
+4 Findings on the model
+=======================
+
+The table lists the findings on the model and its bench, raised by reading
+the first model records and bench logs against the transistor records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - td, tg and C measured at code 16 only and held over the trim sweep make
+       the model's span too narrow: against the transistor records at tt it
+       read +2.8 % at code 0 and -5.7 % at code 31 in the high range.
+     - Serious
+     - The chain bench runs at codes 0, 16 and 31 (and the bench's code), and
+       td, tg and C at the codes between are interpolated linearly in 1/I.
+       The start loss is mostly charge, so it follows 1/I, and the effective
+       capacitance of the high range rises by 1.8 % from code 0 to code 31.
+     - `make model-agreement` (codes 0 and 31, every corner) and the trim
+       sweeps of `make model-records`.
+   * - M2
+     - The reference reaches the cells through 1 kOhm and is loaded by the
+       converter, so the comparators see 0.5893 V in the low range and
+       0.5922 V in the high range at tt. One vref for both ranges puts 0.5 %
+       into one of them.
+     - Minor
+     - The parameter file carries the reference level of each range, read at
+       the comparator's crossing in the chain bench.
+     - model_low and model_high.
+
+5 Open points
 =============
 
 The drawn wiring costs time at each ramp start. On the extracted ramp the

@@ -265,6 +265,23 @@ seventeenth sink unit, a ratio of 9.5. One ff_hot sample of the high range
 then trimmed to code 0 (15.59 MHz, inside the limit), so the trim segments
 were lengthened by 10 % as well (section 2.1, attempt 8).
 
+1.7 Model and its bench
+-----------------------
+
+**Current values split by ngspice's notes.** At ss_cold every operating point
+of the current sweep needs gmin stepping, and ngspice writes its notes to
+stderr unbuffered, so a note landed inside a printed value and the bench
+stopped with no value for low_b_20 (`signoff sim signoff/jujrc.toml model
+--corner ss_cold`, first try). Fix: the block benches give stderr a log of
+its own and search both logs for errors.
+
+**Faulted oscillator not measured.** The transistor run was sized from the
+model's frequency, so the trim-bus fault, 25 % slower, had too few periods in
+the window, the measure failed and the bench exited with no figure
+(`signoff sim signoff/jujrc.toml model --corner ff_hot` on a patched copy).
+A bench that cannot measure is no catch. Fix: the window leaves room for a
+clock 35 % slower than the model.
+
 2 Attempts at missed rows
 =========================
 
