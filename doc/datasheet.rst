@@ -8,16 +8,17 @@ jujrc datasheet
 jujrc is a trimmable RC relaxation oscillator for the system clock of a
 microcontroller on SKY130. It runs at 2 MHz in the low range and at 16 MHz in
 the high range, selected by the range pin. Two MIM capacitors of four
-15.65 um units each (about 2.2 pF with the drawn wiring) are charged in turn from 0 V towards the 0.6 V reference. When a ramp reaches the
-reference its comparator switches the SR latch, which starts the other ramp
-and discharges the first.
+15.65 um units each (about 2.2 pF with the drawn wiring) are charged in turn
+from 0 V towards the 0.6 V reference. When a ramp reaches the reference its
+comparator switches the SR latch, which starts the other ramp and discharges
+the first.
 
 The charging sources are switched-biased. The idle source has its gate pulled
 to vdd for the whole idle half period rather than having its current steered
 aside. In silicon this large-signal excitation lowers the source's
 low-frequency and RTS noise (Low-Frequency Noise Phenomena in Switched
 MOSFETs, Sections III and IV-B). ngspice does not model the reduction, so the
-jitter figures in section 4 are steady-state estimates from .noise and take no
+jitter figures in section 6 are steady-state estimates from .noise and take no
 credit for it.
 
 The charging current is a copy of half the reference divided by a 5-bit
@@ -31,7 +32,39 @@ only:
 Here k is the mirror ratio set by the range pin, td the comparator and latch
 delay and tg the time a source's gate needs to return from vdd to its bias.
 
-2 Pins
+2 Block diagram
+===============
+
+The blocks and the nets between them are shown below. Each block is one
+xschem leaf cell, and the top cell jujrc wires them.
+
+.. code-block:: text
+
+    vref ─┬──────────────────────────────────────────────┬──────────────┐
+          │ divider, 1/2                                 │              │
+     ┌────▼────────┐ gate ┌───────────────────────────┐  │              │
+     │ jujrc_ota   ├─────►│ jujrc_vtoi                │◄─┼── trim4..0   │
+     │ Miller OTA  │◄─────┤ follower, trimmed string, │  │              │
+     └─────────────┘  fb  │ master, filtered sinks    │  │              │
+                          └─────────────┬─────────────┘  │              │
+                             vbp, vbc, vbpsw, vbpsw_high │              │
+                          ┌─────────────▼─────────────┐  │              │
+                range ───►│ jujrc_ramp                │  │              │
+                          │ gate-bias diodes, legs,   │  │              │
+                          │ switches, 2 x 4 MIM units │  │              │
+                          └──────┬─────────────┬──────┘  │              │
+                           ramp_a│             │ramp_b   │              │
+                          ┌──────▼────┐  ┌─────▼─────┐   │              │
+                          │jujrc_comp │  │jujrc_comp │◄──┴──────────────┘
+                          └──────┬────┘  └─────┬─────┘
+                           trip_a│             │trip_b
+                          ┌──────▼─────────────▼──────┐
+                  en ────►│ jujrc_latch               ├──► clk
+                          │ SR latch, phase drivers,  │
+                          │ bias-up hold, clk buffer  ├──► phases to jujrc_ramp
+                          └───────────────────────────┘
+
+3 Pins
 ======
 
 The pins of the top cell jujrc are listed below.
@@ -63,19 +96,51 @@ The pins of the top cell jujrc are listed below.
      - out
      - CMOS clock
 
-3 Operation
+4 Operating conditions
+======================
+
+The conditions below are those under which every figure of section 6 was
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Parameter
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.7 to 1.9 V
+     - 1.8 V typical
+   * - Temperature
+     - -40 to 85 C
+     - 27 C typical
+   * - Reference vref
+     - 0.6 V
+     - through 1 kOhm in every bench
+   * - clk load
+     - sky130_fd_sc_hd__clkbuf_16, four sky130_fd_sc_hd__dfxtp_1 and 100 fF
+     - as a clock root and its first flops
+   * - Pin drive
+     - sky130_fd_sc_hd__inv_1
+     - en, range and trim pins
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R
+and C) and ff_hot (1.9 V, 85 C, low R and C).
+
+5 Operation
 ===========
 
-3.1 Enable and start-up
+5.1 Enable and start-up
 -----------------------
 
 While en is low the OTA and the bias are powered down, clk is low and both
 capacitors are shorted. After en rises, the latch holds phase A until a copy
 of the master current shows that the bias is up. The first valid edge then
-follows within the figures of section 4. Under a supply ramp with en tied
+follows within the figures of section 6.3. Under a supply ramp with en tied
 high the same hold applies.
 
-3.2 Trim
+5.2 Trim
 --------
 
 Each code switches one trim unit of res_high_po (1.20 kOhm), and the fixed
@@ -87,95 +152,443 @@ own unit, so the high range follows the string in proportion: its current is
 9.6 times the low range's, within 1.5 % over codes 0, 16 and 31 at every
 corner.
 
-4 Electrical characteristics
+6 Electrical characteristics
 ============================
 
-The table gives each figure with its corner and the run that made it. Every
-figure is extracted: jujrc_comp and jujrc_ramp come from their layouts
-(capacitance only), and the other cells are schematics with junction areas
-and wire estimates. No figure comes from the model yet. The runs are those of
-the README (run A is `signoff run signoff/jujrc.toml`, run B the jitter
-benches, runs C and D the drawn cells' configurations), on 2026-12-24. The
-corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high R and C) and ff_hot
-(1.9 V, 85 C, low R and C). Trimmed figures cover five fixed-seed mismatch
-samples at each corner.
+Every figure below is marked with its source and the run that made it.
+Extracted figures come from whole-circuit or block benches with jujrc_comp
+and jujrc_ramp extracted from their layouts (capacitance only) and jujrc_ota,
+jujrc_vtoi and jujrc_latch as schematics with junction areas and wire
+estimates. Model figures come from the SystemVerilog model of section 7 with
+its parameters taken from those same extracted block benches. The runs are
+listed in the README: A is `signoff run signoff/jujrc.toml` on the circuit of
+commit 4f1050c, B the jitter benches, C and D the drawn cells'
+configurations, E the ramp record at ss_cold and ff_hot, F the CI run on a
+fresh clone of commit c191f21 (same circuit), G `make model-agreement`, H
+`make model-records` and R `make records`. Trimmed figures cover five
+fixed-seed mismatch samples at each corner.
+
+6.1 Frequency
+-------------
+
+The table gives the frequency before trim at three codes and after trim at
+every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 22 22 26
+   :widths: 30 24 26 10 10
 
    * - Parameter
      - Condition
-     - Figure (extracted)
+     - Figure
+     - Source
      - Run
-   * - Frequency at code 16, low range
-     - tt / ss_cold / ff_hot
-     - 1.937 / 1.621 / 2.386 MHz
-     - A (osc)
-   * - Frequency at code 16, high range
-     - tt / ss_cold / ff_hot
-     - 15.67 / 13.46 / 18.75 MHz
-     - A (osc)
-   * - Frequency after trim, low range
+   * - Low range, codes 0 / 16 / 31
+     - tt
+     - 1.449 / 1.937 / 2.814 MHz
+     - extracted
+     - R
+   * - Low range, codes 0 / 16 / 31
+     - ss_cold
+     - 1.208 / 1.621 / 2.330 MHz
+     - extracted
+     - R
+   * - Low range, codes 0 / 16 / 31
+     - ff_hot
+     - 1.790 / 2.386 / 3.453 MHz
+     - extracted
+     - R
+   * - High range, codes 0 / 16 / 31
+     - tt
+     - 12.06 / 15.67 / 22.05 MHz
+     - extracted
+     - R
+   * - High range, codes 0 / 16 / 31
+     - ss_cold
+     - 10.42 / 13.46 / 18.94 MHz
+     - extracted
+     - R
+   * - High range, codes 0 / 16 / 31
+     - ff_hot
+     - 14.39 / 18.75 / 26.33 MHz
+     - extracted
+     - R
+   * - Low range after trim
      - every corner, 5 samples
      - 1.963 to 2.019 MHz
-     - A (trim_low)
-   * - Frequency after trim, high range
+     - extracted
+     - A
+   * - High range after trim
      - every corner, 5 samples
      - 15.47 to 16.68 MHz
-     - A (trim_high)
-   * - Trimmed codes, low range / high range
-     - every corner, 5 samples
-     - 4 to 27 / 4 to 27
+     - extracted
      - A
-   * - Duty cycle, both ranges
-     - every corner, 5 samples
-     - 49.39 to 51.20 %
-     - A
+
+The trim is chosen at 27 C and 1.8 V, and the figure after trim is read at
+the corner's supply and temperature with the same code and mismatch draw.
+
+6.2 Supply current
+------------------
+
+The supply current is the mean over the last 16 periods of the osc bench at
+code 16, clock load excluded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 26 10 10
+
+   * - Parameter
+     - Condition
+     - Figure
+     - Source
+     - Run
+   * - Supply current, low range
+     - tt / ss_cold / ff_hot
+     - 65.9 / 60.0 / 76.7 uA
+     - extracted
+     - F
    * - Supply current, high range
-     - tt / ss_cold / ff_hot, code 16
+     - tt / ss_cold / ff_hot
      - 211.2 / 193.6 / 242.1 uA
-     - A (osc)
+     - extracted
+     - A, F
+
+6.3 Start-up
+------------
+
+Start-up is read from en rising, or from a supply ramp with en high, to the
+first edge after which every period is within 5 % (low range) or 8 % (high
+range) of the settled period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 26 10 10
+
+   * - Parameter
+     - Condition
+     - Figure
+     - Source
+     - Run
    * - First valid edge after en, low range
      - tt / ss_cold / ff_hot
      - 1.79 / 1.54 / 1.12 us
-     - A (osc)
+     - extracted
+     - A
    * - First valid edge after en, high range
      - tt / ss_cold / ff_hot
      - 1.47 / 1.69 / 1.23 us
-     - A (osc)
+     - extracted
+     - A
    * - Bias settled after a supply ramp
      - tt / ss_cold / ff_hot
      - 0.72 / 0.98 / 0.53 us
-     - A (startup)
-   * - Period jitter, low range, steady-state estimate
-     - tt / ss_cold / ff_hot, trimmed code
-     - 263.2 / 232.1 / 303.7 ps rms
-     - B (jitter_low)
-   * - Period jitter, high range, steady-state estimate
-     - tt / ss_cold / ff_hot, trimmed code
-     - 31.1 / 27.5 / 37.3 ps rms
-     - B (jitter_high)
-   * - Phase margin of the V-to-I loop
-     - every corner, code 0 and 31, both ranges
-     - 68.2 to 73.1 deg
-     - A (stability)
-   * - Comparator delay at the high-range slope
-     - tt / ss_cold / ff_hot
-     - 3.14 / 3.15 / 2.97 ns
-     - C (comp)
-   * - Charge-time difference of ramps A and B
+     - extracted
+     - A
+
+The high range settles with the reference filter's time constant of about
+0.7 us, so 2.5 us after en at tt the period is still 0.3 % short of its final
+value (R).
+
+6.4 Duty cycle
+--------------
+
+The duty cycle is that of clk at the clock load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 26 10 10
+
+   * - Parameter
+     - Condition
+     - Figure
+     - Source
+     - Run
+   * - Duty cycle, low range, after trim
      - every corner, 5 samples
-     - 1.53 to 6.51 %
-     - D, E (ramp)
+     - 49.39 to 50.80 %
+     - extracted
+     - A
+   * - Duty cycle, high range, after trim
+     - every corner, 5 samples
+     - 50.22 to 51.20 %
+     - extracted
+     - A
 
-The supply current in the low range is not measured by any bench yet.
+6.5 Jitter
+----------
 
-5 Area
-======
+The period jitter below is a steady-state estimate from .noise at the code
+that the trim search picks at each corner. It adds the comparator, kT/C and
+charging-current terms of both halves, the last fully correlated, and takes no
+credit for the noise reduction of the switched biasing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 26 10 10
+
+   * - Parameter
+     - Condition
+     - Figure
+     - Source
+     - Run
+   * - Period jitter, low range
+     - tt / ss_cold / ff_hot
+     - 263.2 / 232.1 / 303.7 ps rms
+     - extracted
+     - A, B
+   * - Period jitter, high range
+     - tt / ss_cold / ff_hot
+     - 31.1 / 27.5 / 37.3 ps rms
+     - extracted
+     - B
+   * - Accumulated jitter over 10\ :sup:`4` / 10\ :sup:`6` periods, low range
+     - tt, code 16
+     - 30.2 / 211.8 ns rms
+     - model
+     - H
+   * - Accumulated jitter over 10\ :sup:`4` / 10\ :sup:`6` periods, high range
+     - tt, code 16
+     - 3.74 / 25.8 ns rms
+     - model
+     - H
+
+The model draws independent deviates for every half period, so its
+accumulated jitter grows as the square root of the number of periods by
+construction. Over 20 seeds at every corner it lies at 0.75 to 1.10 times
+that expectation, within the statistics of 20 seeds (about 16 % standard
+error). The record checks the model's generator and bookkeeping. It
+says nothing of the low-frequency noise of the silicon, which the model does
+not carry from one period to the next.
+
+.. image:: model_accumulated.png
+
+6.6 Trim step and range
+-----------------------
+
+The model was swept over all 32 codes in each range at each corner. Its
+current comes from a bench at every code, and td, tg and the effective
+capacitance from the chain bench at codes 0, 16 and 31 with linear
+interpolation in 1/I between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 26 10 10
+
+   * - Parameter
+     - Condition
+     - Figure
+     - Source
+     - Run
+   * - Largest trim step, low range
+     - every corner
+     - 2.90 to 3.04 %
+     - model
+     - H
+   * - Largest trim step, high range
+     - every corner
+     - 2.78 to 2.81 %
+     - model
+     - H
+   * - Frequency rises with the code
+     - every corner, both ranges
+     - yes
+     - model
+     - H
+   * - Code nearest the target, low / high range
+     - tt / ss_cold / ff_hot, nominal
+     - 18 / 17, 25 / 24, 7 / 7
+     - model
+     - H
+   * - Error at that code, low range
+     - tt / ss_cold / ff_hot, nominal
+     - +0.59 / -0.90 / -0.42 %
+     - model
+     - H
+   * - Trimmed codes, low / high range
+     - every corner, 5 samples
+     - 4 to 27 / 4 to 27
+     - extracted
+     - A
+
+Every corner's target lies inside the code range in both ranges, with at
+least four codes in hand at each end for mismatch.
+
+.. image:: model_trim.png
+
+6.7 Temperature and supply drift
+--------------------------------
+
+The part is trimmed at 27 C and 1.8 V (code 18 in both ranges at tt), and the
+code is then held. The model's frequency at that code over temperature and
+supply is given below, from parameter sets made by the block benches at each
+point (tt process).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Temperature
+     - Supply
+     - Low range
+     - Low drift
+     - High range
+     - High drift
+   * - -40 C
+     - 1.7 V
+     - 2.0099 MHz
+     - -0.10 %
+     - 16.505 MHz
+     - +1.30 %
+   * - 27 C
+     - 1.7 V
+     - 1.9967 MHz
+     - -0.75 %
+     - 16.168 MHz
+     - -0.77 %
+   * - 85 C
+     - 1.7 V
+     - 1.9714 MHz
+     - -2.01 %
+     - 15.699 MHz
+     - -3.65 %
+   * - -40 C
+     - 1.8 V
+     - 2.0261 MHz
+     - +0.71 %
+     - 16.659 MHz
+     - +2.24 %
+   * - 27 C
+     - 1.8 V
+     - 2.0118 MHz
+     - +0.00 %
+     - 16.294 MHz
+     - +0.00 %
+   * - 85 C
+     - 1.8 V
+     - 1.9853 MHz
+     - -1.32 %
+     - 15.811 MHz
+     - -2.96 %
+   * - -40 C
+     - 1.9 V
+     - 2.0386 MHz
+     - +1.33 %
+     - 16.800 MHz
+     - +3.11 %
+   * - 27 C
+     - 1.9 V
+     - 2.0235 MHz
+     - +0.58 %
+     - 16.424 MHz
+     - +0.80 %
+   * - 85 C
+     - 1.9 V
+     - 1.9966 MHz
+     - -0.76 %
+     - 15.913 MHz
+     - -2.34 %
+
+Over the whole span the model's frequency moves by -2.0 to +1.3 % in the low
+range and -3.6 to +3.1 % in the high range (model, H). The trimmed rows of
+section 6.1 hold the corners themselves on the transistors.
+
+The model is checked against the whole transistor oscillator at the four ends
+of the span in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - End
+     - Low, transistors
+     - Low, model
+     - High, transistors
+     - High, model
+   * - -40 C, 1.7 V
+     - 2.0152 MHz
+     - 2.0099 MHz (-0.26 %)
+     - 16.404 MHz
+     - 16.505 MHz (+0.62 %)
+   * - -40 C, 1.9 V
+     - 2.0438 MHz
+     - 2.0386 MHz (-0.25 %)
+     - 16.715 MHz
+     - 16.800 MHz (+0.51 %)
+   * - 85 C, 1.7 V
+     - 1.9774 MHz
+     - 1.9714 MHz (-0.30 %)
+     - 15.651 MHz
+     - 15.699 MHz (+0.31 %)
+   * - 85 C, 1.9 V
+     - 2.0042 MHz
+     - 1.9966 MHz (-0.38 %)
+     - 15.856 MHz
+     - 15.913 MHz (+0.36 %)
+
+The transistor figures are extracted, from the model bench at tt and code 18
+at each end (H).
+
+.. image:: model_drift.png
+
+7 Model
+=======
+
+The model (model/jujrc_model.sv) is a timed real-number SystemVerilog
+oscillator run in Icarus Verilog. Each half period is C vref / I + td + tg
+for its side, range and code, and clk is high in one half and low in the
+other. The parameter file of each corner is written by the model bench from
+block benches through the sign-off netlists:
+
+* I, the charging current of each side at every code, with the converter in
+  place, the phases static and the ramp held at 0.35 V.
+* C, the effective ramp capacitance, I dt / dV over 0.2 to 0.5 V of a ramp
+  driven by the real latch with both extracted comparators and the top
+  cell's wire loads attached.
+* td, the comparator delay at that ramp's slope, with the real latch as load.
+* tg, the time from the other comparator's trip to the extrapolated start of
+  the ramp, through a second latch and ramp, with the clk edge difference of
+  the two halves.
+* vref, the reference level at the comparator's crossing in each range.
+* The jitter terms of the estimator of section 6.5, drawn as seeded normal
+  deviates with the charging-current term shared by the two halves of a
+  period.
+
+The model does not carry start-up or the charge that switching draws from the
+bias. The table below gives its frequency error against the whole transistor
+oscillator at the same code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Code
+     - tt, low / high
+     - ss_cold, low / high
+     - ff_hot, low / high
+   * - 16 (rows model_low and model_high, F)
+     - 0.34 / 0.47 %
+     - 0.15 / 0.59 %
+     - 0.49 / 0.14 %
+   * - 0 (G)
+     - 0.30 / 0.62 %
+     - 0.16 / 0.63 %
+     - 0.51 / 0.43 %
+   * - 31 (G)
+     - 0.35 / 0.28 %
+     - 0.16 / 0.80 %
+     - 0.54 / 0.03 %
+
+The specification's limit is 1.5 % in each range at every corner. The planted
+fault trim_bus_reversed, a top cell with the trim bus in reversed bit order,
+moves the transistors by about 30 % and not the model, and model_high catches
+it (F).
+
+8 Area and layout
+=================
 
 The drawn cells have the areas below, from the LVS runs of their
-configurations. The other cells are not drawn.
+configurations. Area is reported and does not gate. The other cells are not
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -191,9 +604,30 @@ configurations. The other cells are not drawn.
      - 8593.2 um2
      - D
 
-6 Open items
-============
+.. image:: jujrc_comp.png
 
-The items that are not met or not built yet, each with its reason and best
-figure, are listed in signoff/pending. Only a last line of SIGNOFF PASS from
-`signoff run signoff/jujrc.toml` is signed off.
+.. image:: jujrc_ramp.png
+
+The waveforms below show clk and both ramps at tt and code 16 (extracted,
+run A).
+
+.. image:: osc_tt.png
+
+9 Logic
+=======
+
+jujrc has no control logic. range and trim are static pins and the latch is a
+transistor cell, so the sign-off flow's logic rows (a self-checking logic
+bench, a reset test in Icarus that fails on any unknown output, the kit's
+OpenROAD flow with its slack at slow and fast corners, and a planted logic
+fault) do not apply. The self-checking bench of the model (`make model-test`)
+checks the model, not logic.
+
+10 Open items
+=============
+
+Every row of the specification is met in run F (SIGNOFF PASS), and
+signoff/pending is empty since the model records of run H. Only a last line of SIGNOFF PASS from `signoff run signoff/jujrc.toml` is
+signed off. The stretch rows
+jitter_low_stretch (100 ps) and jitter_high_stretch (25 ps) are printed as
+missed and gate nothing.

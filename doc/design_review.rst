@@ -92,7 +92,8 @@ raised.
      - The cascode is short and wide (W=15, L=0.15), so its node is small and
        it runs in weak inversion.
      - ramp bench, start_loss_low_ns and start_loss_high_ns on the extracted
-       ramp at every corner. The model's tg comes with the model.
+       ramp at every corner, and tg in the model bench's chain at every
+       corner.
    * - DR8
      - Pass and pull-up switches driven by one phase and its inverse overlap
        for about 100 ps.

@@ -64,9 +64,11 @@ layouts wherever they appear.
 Every row below was simulated with jujrc_comp and jujrc_ramp extracted from
 their layouts (capacitance only) and jujrc_ota, jujrc_vtoi and jujrc_latch as
 schematics with junction areas and wire estimates. That is what "extracted
-core" means in the table. No figure comes from the model, which is not built
-yet. The runs were made on 2026-12-24 on the circuit of commit 4f1050c, which
-later commits leave unchanged:
+core" means in the table. The model rows compare the SystemVerilog model,
+whose parameters come from block benches on the same netlists, with the whole
+transistor oscillator at the same code. The runs were made on 2026-12-24 and
+2026-12-25 on the circuit of commit 4f1050c, which later commits leave
+unchanged:
 
 - A: `signoff run signoff/jujrc.toml` (SIGNOFF OPEN, 39 min on 8 cores with
   other work running; open only model_low and model_high, and the stretch row
@@ -78,30 +80,37 @@ later commits leave unchanged:
   five mismatch samples at tt).
 - E: `signoff sim signoff/ramp.toml ramp --corner ss_cold,ff_hot --samples 5`,
   for the record.
+- F: `.ci/run` on a fresh clone of commit c191f21 with an empty HOME, which
+  adds the model bench and the low-range supply current (SIGNOFF PASS on all
+  three configurations).
+- G: `make model-agreement`, the model bench at codes 0 and 31.
+- H: `make model-records`, the records of section 4 that run on the model.
 
 Trimmed rows cover five fixed-seed mismatch samples at each corner and give the
 range over them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typ, function | at least 16 clean periods | 16 | 16 | 16 | A | met |
-| f_low_trimmed | 1.9 to 2.1 MHz | 2.008 to 2.019 | 1.967 to 2.013 | 1.963 to 1.987 | A | met |
-| f_high_trimmed | 14.72 to 17.28 MHz | 15.90 to 16.12 | 16.38 to 16.68 | 15.47 to 15.82 | A | met |
-| duty_low | 45 to 55 % | 49.45 to 50.77 | 49.46 to 50.80 | 49.39 to 50.77 | A | met |
-| duty_high | 45 to 55 % | 50.31 to 51.15 | 50.40 to 51.20 | 50.22 to 51.14 | A | met |
-| first_edge_low | at most 5 us | 1.79 | 1.54 | 1.12 | A | met |
-| first_edge_high | at most 5 us | 1.47 | 1.69 | 1.23 | A | met |
-| idd_high | at most 400 uA, tt | 211.2 | 193.6 (record) | 242.1 (record) | A | met |
-| jitter_low (steady-state estimate) | at most 400 ps | 263.2 | 232.1 | 303.7 | A, B | met |
-| jitter_low_stretch | at most 100 ps | 263.2 | 232.1 | 303.7 | A, B | missed, stretch |
-| jitter_high_stretch (steady-state estimate) | at most 25 ps | 31.1 | 27.5 | 37.3 | B | missed, stretch |
-| model_low, model_high | at most 1.5 % | not built | | | | pending |
-| vtoi_phase_margin | at least 45 deg | 70.4 to 70.6 | 72.9 to 73.1 | 68.2 to 68.5 | A | met |
-| bias_startup | at most 3 us | 0.72 | 0.98 | 0.53 | A | met |
-| comp_delay_high | at most 3.5 ns | 3.14 | 3.15 | 2.97 | C | met |
-| ramp_skew | at most 10 % | 2.18 to 5.71 | 2.60 to 6.51 (record) | 1.53 to 4.28 (record) | D, E | met |
+| function_typ, function | at least 16 clean periods | 16 | 16 | 16 | A, F | met |
+| f_low_trimmed | 1.9 to 2.1 MHz | 2.008 to 2.019 | 1.967 to 2.013 | 1.963 to 1.987 | A, F | met |
+| f_high_trimmed | 14.72 to 17.28 MHz | 15.90 to 16.12 | 16.38 to 16.68 | 15.47 to 15.82 | A, F | met |
+| duty_low | 45 to 55 % | 49.45 to 50.77 | 49.46 to 50.80 | 49.39 to 50.77 | A, F | met |
+| duty_high | 45 to 55 % | 50.31 to 51.15 | 50.40 to 51.20 | 50.22 to 51.14 | A, F | met |
+| first_edge_low | at most 5 us | 1.79 | 1.54 | 1.12 | A, F | met |
+| first_edge_high | at most 5 us | 1.47 | 1.69 | 1.23 | A, F | met |
+| idd_high | at most 400 uA, tt | 211.2 | 193.6 (record) | 242.1 (record) | A, F | met |
+| jitter_low (steady-state estimate) | at most 400 ps | 263.2 | 232.1 | 303.7 | A, B, F | met |
+| jitter_low_stretch | at most 100 ps | 263.2 | 232.1 | 303.7 | A, B, F | missed, stretch |
+| jitter_high_stretch (steady-state estimate) | at most 25 ps | 31.1 | 27.5 | 37.3 | B, F | missed, stretch |
+| model_low (code 16) | at most 1.5 % | 0.34 | 0.15 | 0.49 | F | met |
+| model_high (code 16) | at most 1.5 % | 0.47 | 0.59 | 0.14 | F | met |
+| vtoi_phase_margin | at least 45 deg | 70.4 to 70.6 | 72.9 to 73.1 | 68.2 to 68.5 | A, F | met |
+| bias_startup | at most 3 us | 0.72 | 0.98 | 0.53 | A, F | met |
+| comp_delay_high | at most 3.5 ns | 3.14 | 3.15 | 2.97 | C, F | met |
+| ramp_skew | at most 10 % | 2.18 to 5.71 | 2.60 to 6.51 (record) | 1.53 to 4.28 (record) | D, E, F | met |
 
-The records below come from the same runs.
+The records below come from the same runs. Where F is named, the CI run gave
+the same figures.
 
 | Record | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
@@ -115,13 +124,22 @@ The records below come from the same runs.
 | effective ramp capacitance, low range bench | 2.207 pF | 2.441 pF | 2.005 pF | B |
 | ramp start loss, low range, code 16, 5 samples | 13.1 to 14.0 ns | 13.0 to 14.1 ns | 13.3 to 14.2 ns | D, E |
 | ramp start loss, high range, code 16, 5 samples | 3.53 to 3.68 ns | 3.41 to 3.54 ns | 3.39 to 3.64 ns | D, E |
+| supply current, low range, code 16 | 65.9 uA | 60.0 uA | 76.7 uA | F (osc) |
+| model / transistor frequency, code 16, low range | 1.9297 / 1.9363 MHz | 1.6119 / 1.6143 MHz | 2.3750 / 2.3867 MHz | F (model) |
+| model / transistor frequency, code 16, high range | 15.680 / 15.607 MHz | 13.407 / 13.329 MHz | 18.751 / 18.724 MHz | F (model) |
+| effective ramp capacitance at code 16, low / high range, side a | 2.196 / 2.200 pF | 2.453 / 2.446 pF | 1.959 / 2.004 pF | H (model_blocks) |
 
 The jitter figures are steady-state estimates from .noise on the extracted
 comparators and ramp, at the code that the trim search picks at each corner.
 They take no credit for the switched biasing. The planted circuit fault
 ota_miller_cap (tests/faults) runs in every `signoff run` of
-signoff/jujrc.toml and was caught by vtoi_phase_margin in run A. The planted
-layout fault ramp_cap_swap was caught by LVS in run D.
+signoff/jujrc.toml and was caught by vtoi_phase_margin in runs A and F. The
+second circuit fault, trim_bus_reversed, connects the trim bus to the
+converter in reversed bit order in the top cell, so code 16 sets code 1. The
+model's block benches wire the converter themselves and cannot see it, while
+the whole oscillator runs about 30 % slow, and model_high caught it in run F
+(29.1 to 30.6 % at the three corners). The planted layout fault ramp_cap_swap was caught by LVS in
+run D.
 
 One trim sample takes about 6 to 7 min of one core with the extracted core
 (trim_low at ss_cold, 393 s; trim_high at ss_cold, 409 s, in run A).
@@ -131,14 +149,19 @@ tt of run A (tools/plot_osc.py; `make` draws the same plot into build/).
 
 ![clk and both ramps at tt, extracted core](doc/osc_tt.png)
 
-The whole of `.ci/run` was then run once on a fresh clone of commit 0128994
-with an empty HOME, on this 8-core machine with nothing else running. It ran
-`make` and `make test` (60 pytest cases passed), ended SIGNOFF PASS on
-signoff/comp.toml and signoff/ramp.toml and SIGNOFF OPEN on signoff/jujrc.toml
-with only model_low and model_high open, caught both planted faults, gave the
-same figures as runs A to D (jitter_high_stretch included), and took 44 min
-43 s, of which `make` and `make test` took 2681 s. That is over the 30 minutes
-that CI aims at, because the 30 trim searches dominate.
+Run F is the whole of `.ci/run` on a fresh clone of commit c191f21 with
+../shared beside it and an empty HOME, on this 8-core machine. It ran `make`
+and `make test` (33 checks of the model's testbench and 189 pytest cases
+passed) and ended SIGNOFF PASS on signoff/comp.toml, signoff/jujrc.toml and
+signoff/ramp.toml. Both circuit faults were caught (ota_miller_cap by
+vtoi_phase_margin, trim_bus_reversed by model_high) and the layout fault by
+LVS. The figures of runs A to D came out the same. It took 4428 s (73.8 min),
+with the model records of run H sharing the cores for its first 45 min. That
+is well over the 30 minutes that CI aims at: the 30 trim searches and the
+model bench with its fault runs at three corners dominate. The stretch rows
+jitter_low_stretch and jitter_high_stretch were printed as missed and gate
+nothing. signoff/pending then held one row for the model records, which ran
+in run H, so the file is now empty.
 
 ## 3 Layout
 
@@ -165,7 +188,8 @@ MIM unit that the capm plate should shield, so the extracted ramp reads about
 ## 4 Records outside CI
 
 These runs are too long for CI or are records only. Each was run once on the
-circuit of commit 4f1050c (later commits leave it unchanged), on 2026-12-24.
+circuit of commit 4f1050c (later commits leave it unchanged), on 2026-12-24 and
+2026-12-25.
 
 **Crossings** (`make crossings`). Each block's shortest bench, with the drawn
 cells extracted, at three corners beyond the sign-off set: fast and hot at low
@@ -222,7 +246,57 @@ errs on the safe side. That split was not proven: runs with the comparator
 sources alone and with the source noise alone were not made. The run took
 55 min of wall time.
 
-## 5 Set-up
+**Model against transistors at codes 0 and 31** (`make model-agreement`, run
+G, on the code of commit c191f21). It runs the model bench at codes 0 and 31
+at every corner. The table gives the frequency error of the model in the low
+and high range. The specification's limit is 1.5 %, which CI holds at code 16.
+
+| Code | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 | 0.30 / 0.62 % | 0.16 / 0.63 % | 0.51 / 0.43 % |
+| 31 | 0.35 / 0.28 % | 0.16 / 0.80 % | 0.54 / 0.03 % |
+
+**Records on the model** (`make model-records`, run H, on the code of commit
+c191f21).
+The target runs the block benches alone (bench model_blocks) at code 16 at
+every corner and at code 18 over -40, 27 and 85 C and 1.7, 1.8 and 1.9 V at
+tt, the model bench with its transistor runs at the four ends of that span,
+and then `tools/model_records.py` on the parameter files. Its text records
+are written to build/records/model_trim.txt, model_drift.txt and
+model_accumulated.txt, and its plots to doc/.
+
+| Record | Figure |
+|---|---|
+| trim sweep, low range | monotonic at every corner, largest step 2.90 to 3.04 %, nominal codes 18 (tt), 25 (ss_cold), 7 (ff_hot) |
+| trim sweep, high range | monotonic at every corner, largest step 2.78 to 2.81 %, nominal codes 17 (tt), 24 (ss_cold), 7 (ff_hot) |
+| drift at code 18, tt, -40 to 85 C, 1.7 to 1.9 V | low range -2.0 to +1.3 %, high range -3.6 to +3.1 % |
+| model against transistors at the four ends of that span | low range -0.38 to -0.25 %, high range +0.31 to +0.62 % |
+| accumulated jitter, code 16, 20 seeds, 10^4 / 10^6 periods, low range | 30.2 / 211.8 ns (tt), 33.2 / 230.2 ns (ss_cold), 26.5 / 187.7 ns (ff_hot); 0.75 to 1.10 times the sqrt(N) expectation |
+| accumulated jitter, code 16, 20 seeds, 10^4 / 10^6 periods, high range | 3.74 / 25.8 ns (tt), 4.06 / 27.5 ns (ss_cold), 3.35 / 23.2 ns (ff_hot) |
+
+The model's trim sweep at codes 0 and 31 lies within 0.80 % of the whole
+transistor oscillator of run G at every corner (worst: ss_cold, high range,
+code 31). The accumulated jitter grows as the square root of the number of
+periods because the model draws independent deviates for every half period. It checks the model's generator and its
+bookkeeping, not the low-frequency noise of the silicon, which the model does
+not carry from period to period.
+
+![model trim sweep](doc/model_trim.png)
+
+![model drift at code 18, tt](doc/model_drift.png)
+
+![model accumulated jitter](doc/model_accumulated.png)
+
+## 5 Logic
+
+jujrc has no control logic. range and trim are static pins and the latch is a
+transistor cell, so the sign-off flow's logic rows (a self-checking logic
+bench, a reset test in Icarus that fails on any unknown output, the kit's
+OpenROAD flow with its slack at slow and fast corners, and a planted logic
+fault) do not apply. The model's self-checking bench (`make model-test`,
+model/jujrc_model_tb.sv) checks the model's known answers, not logic.
+
+## 6 Set-up
 
 ```
 make          # netlists, layouts, then the oscillator at typical (build/osc_tt.png)
@@ -230,26 +304,30 @@ make test     # pytest, then signoff run on every configuration in signoff/
 make crossings      # each block's shortest bench at the crossing corners
 make records        # current ratios and master shift at codes 0, 16 and 31
 make jitter-check   # seeded-noise transient against the low-range estimate
+make model-test     # known answers of the SystemVerilog model (also run by make test)
+make model-agreement  # model against transistors at codes 0 and 31, every corner
+make model-records  # trim sweeps, drift and accumulated jitter on the model
 ```
 
 The project needs ngspice 45, xschem, Magic, netgen, KLayout, the sky130A PDK
-under `$PDK_ROOT`, tclsh, python3 with the packages of `requirements.txt`
+under `$PDK_ROOT`, tclsh, Icarus Verilog (iverilog -g2012), python3 with the packages of `requirements.txt`
 (`.ci/run` installs them), and `signoff`, the sign-off command installed on the
 design machines. signoff runs the benches at every corner, checks DRC, LVS and
 extraction of the drawn cells, and holds each figure to the specification;
 only a last line of `SIGNOFF PASS` is signed off. Items not met yet are listed,
 with their reasons, in `signoff/pending`, which CI prints.
 
-## 6 Contents
+## 7 Contents
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols: jujrc_ota, jujrc_vtoi, jujrc_ramp, jujrc_comp, jujrc_latch |
 | `spice/jujrc.spice` | top cell |
 | `layout/` | Magic scripts of the drawn cells |
-| `benches/` | ngspice decks and Tcl command benches; `*_post.py` turn waveforms into figures; `crossings.toml` holds the crossing corners |
-| `python/jujrc/` | jitter estimator and clock measurements (product code, tested in `tests/`) |
+| `benches/` | ngspice decks and Tcl command benches (the model bench is `model.tcl`); `*_post.py` turn waveforms into figures; `crossings.toml` holds the crossing corners |
+| `model/` | SystemVerilog model, its command-line top and its self-checking bench |
+| `python/jujrc/` | jitter estimator, clock measurements and the model's parameter files and figures (product code, tested in `tests/`) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | plots of the typical run and of the layouts |
+| `tools/` | plots of the typical run and of the layouts, records of the model |
 | `doc/` | datasheet, design review record, failure log, plots |
