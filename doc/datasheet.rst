@@ -526,7 +526,9 @@ of the span in the table below.
      - 15.913 MHz (+0.36 %)
 
 The transistor figures are extracted, from the model bench at tt and code 18
-at each end (H).
+at each end (H). With the process moved as well, the rows model_low and
+model_high make the same comparison at code 16 at ss_cold (-40 C, 1.7 V) and
+ff_hot (85 C, 1.9 V) in every CI run (section 7).
 
 .. image:: model_drift.png
 
