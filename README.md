@@ -161,7 +161,10 @@ is well over the 30 minutes that CI aims at: the 30 trim searches and the
 model bench with its fault runs at three corners dominate. The stretch rows
 jitter_low_stretch and jitter_high_stretch were printed as missed and gate
 nothing. signoff/pending then held one row for the model records, which ran
-in run H, so the file is now empty.
+in run H, so the file is now empty. `.ci/run` was then repeated on a fresh
+clone of commit 5e70317, which changes only documents and empties
+signoff/pending, on the idle machine: exit 0, SIGNOFF PASS on all three
+configurations, every fault caught, the same figures, 3731 s (62.2 min).
 
 ## 3 Layout
 
