@@ -39,8 +39,8 @@ set sides     {a b}
 # Charging current of each side at every code, phases static
 # ------------------------------------------------------------------------------
 
-# Both sources run at once with their ramps held at the middle of the window
-# that the slope is read over. Their gates draw no current at rest, so neither
+# Both sources run at once, their phases through kit inverters, with their
+# ramps held at the middle of the window that the slope is read over. Their gates draw no current at rest, so neither
 # loads the other's diode.
 set text [head "jujrc charging currents at every code, both ranges"]
 append text "
@@ -49,12 +49,14 @@ xen      en_n     0 0 vdd_log vdd_log en     sky130_fd_sc_hd__inv_1
 "
 append text [bias]
 append text "
-vrun_a   run_a    0  $vdd
-vpu_a_n  pu_a_n   0  $vdd
-vrst_a   rst_a    0  0
-vrun_b   run_b    0  $vdd
-vpu_b_n  pu_b_n   0  $vdd
-vrst_b   rst_b    0  0
+vrun_n   run_n    0  0
+vrst_n   rst_n    0  $vdd
+xrun_a   run_n    0 0 vdd_log vdd_log run_a  sky130_fd_sc_hd__inv_1
+xpu_a    run_n    0 0 vdd_log vdd_log pu_a_n sky130_fd_sc_hd__inv_1
+xrst_a   rst_n    0 0 vdd_log vdd_log rst_a  sky130_fd_sc_hd__inv_1
+xrun_b   run_n    0 0 vdd_log vdd_log run_b  sky130_fd_sc_hd__inv_1
+xpu_b    run_n    0 0 vdd_log vdd_log pu_b_n sky130_fd_sc_hd__inv_1
+xrst_b   rst_n    0 0 vdd_log vdd_log rst_b  sky130_fd_sc_hd__inv_1
 xramp    vdd_dut 0 range vbpsw vbc run_a run_b pu_a_n pu_b_n rst_a rst_b vbpsw_high ramp_a ramp_b
 +        jujrc_ramp
 vhold_a  ramp_a   0  $hold

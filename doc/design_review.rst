@@ -12,7 +12,7 @@ part in it (findings R1 to R8). Each finding below names the case that failed,
 how serious it is, what the design does about it and the run that covers it.
 A run that does not exist yet is named as missing. Figures come from the runs
 listed in the README results table. The model and its bench were then
-read against the transistor records (findings M1 and M2).
+read against the transistor records (findings M1 to M3).
 
 2 Findings on the plan
 ======================
@@ -219,7 +219,7 @@ reading its netlists and logs, R5 to R8 from the reviewer's short ngspice runs.
 =======================
 
 The table lists the findings on the model and its bench, raised by reading
-the first model records and bench logs against the transistor records.
+the first model records, the bench decks and their logs.
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +249,16 @@ the first model records and bench logs against the transistor records.
      - Minor
      - The parameter file carries the reference level of each range, read at
        the comparator's crossing in the chain bench.
+     - model_low and model_high.
+   * - M3
+     - The model bench's current sweep drove the ramp cell's phase pins from
+       ideal sources in place of the latch's drivers.
+     - Minor
+     - The static phases come through kit inverters, as in the ratio bench.
+       At tt the 128 currents moved by less than 3e-11 of their value
+       (`signoff sim signoff/jujrc.toml model_blocks --corner tt`), so no
+       figure moved. The jitter benches' source-noise deck still holds its
+       static phases with ideal sources.
      - model_low and model_high.
 
 5 Open points

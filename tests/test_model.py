@@ -108,11 +108,11 @@ def test_missing_file():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("model_garbled.params", r"model_garbled.params:374: high_a_tg_s_00 is not a number: 0.8n"),
+    ("model_garbled.params", r"model_garbled.params:373: high_a_tg_s_00 is not a number: 0.8n"),
     ("model_missing_key.params", r"model_missing_key.params: missing key high_b_current_a_17$"),
-    ("model_unknown_key.params", r"model_unknown_key.params:11: unknown key low_a_cap_pf"),
+    ("model_unknown_key.params", r"model_unknown_key.params:10: unknown key low_a_cap_pf"),
     ("model_duplicate_key.params",
-     r"model_duplicate_key.params:211: duplicate key low_b_td_s_00 \(first at line 210\)"),
+     r"model_duplicate_key.params:210: duplicate key low_b_td_s_00 \(first at line 209\)"),
 ])
 def test_garbled_files(name, message):
     with pytest.raises(model.ModelError, match=message):
