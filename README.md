@@ -165,6 +165,12 @@ in run H, so the file is now empty. `.ci/run` was then repeated on a fresh
 clone of commit 5e70317, which changes only documents and empties
 signoff/pending, on the idle machine: exit 0, SIGNOFF PASS on all three
 configurations, every fault caught, the same figures, 3731 s (62.2 min).
+Commit 64aa771 then feeds the static phases of the model bench's current
+sweep through kit inverters and adds the generator of the model's test
+cases. The currents at tt moved by less than 3e-11 of their value
+(`signoff sim signoff/jujrc.toml model_blocks --corner tt`), and `make
+model-test` and the pytest cases passed on a fresh clone, but the whole of
+`.ci/run` was not repeated after it.
 
 ## 3 Layout
 
