@@ -168,8 +168,8 @@ xramp    vdd_dut 0 range vbpsw vbc run_a run_b pu_a_n pu_b_n rst_a rst_b vbpsw_h
 +        jujrc_ramp
 xcompa   vdd_dut 0 en vbp range vref_a ramp_a trip_a jujrc_comp
 xcompb   vdd_dut 0 en vbp range vref_b ramp_b trip_b jujrc_comp
-xlatch   vdd_dut 0 en vbp trip_a trip_b run_a run_b pu_a_n pu_b_n rst_a rst_b clk
-+        jujrc_latch
+xlatch   vdd_dut 0 en range vbp vbc trip_a trip_b run_a run_b pu_a_n pu_b_n rst_a rst_b clk
++        core_en core_range jujrc_latch
 
 * Test stimulus of this check only, not part of the IP: seeded Gaussian noise
 * in series with each comparator's vref input, and a noise current into each

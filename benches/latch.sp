@@ -83,7 +83,9 @@ xtrip_b  trip_b_in 0 0 vdd vdd trip_b  sky130_fd_sc_hd__inv_1
 * Device under test and loads
 * ------------------------------------------------------------------------------
 
-x1  vdd_dut 0 en vbp trip_a trip_b run_a run_b pu_a_n pu_b_n rst_a rst_b clk  jujrc_latch
+* vbc at vss makes the detector's cascode a closed switch on the master copy
+x1  vdd_dut 0 en 0 vbp 0 trip_a trip_b run_a run_b pu_a_n pu_b_n rst_a rst_b clk core_en core_range
++   jujrc_latch
 
 Crun_a   run_a   0  25f
 Crun_b   run_b   0  25f

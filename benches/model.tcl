@@ -138,8 +138,8 @@ xtrip_b  trip_b_n 0 0 vdd_log vdd_log trip_b0 sky130_fd_sc_hd__inv_1
         set reference [expr {$stage == 1 ? "vref" : "vref2"}]
         set s $stage
         append text "
-xlatch$s  vdd_dut 0 en vbp$s $input run_a$s run_b$s pu_a_n$s pu_b_n$s rst_a$s rst_b$s clk$s
-+         jujrc_latch
+xlatch$s  vdd_dut 0 en range vbp$s vbc$s $input run_a$s run_b$s pu_a_n$s pu_b_n$s rst_a$s rst_b$s clk$s
++         core_en$s core_range$s jujrc_latch
 xramp$s   vdd_dut 0 range vbpsw$s vbc$s run_a$s run_b$s pu_a_n$s pu_b_n$s rst_a$s rst_b$s vbpsw_high$s
 +         ramp_a$s ramp_b$s jujrc_ramp
 xcompa$s  vdd_dut 0 en vbp$s range $reference ramp_a$s trip_a$s jujrc_comp

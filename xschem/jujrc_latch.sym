@@ -11,9 +11,9 @@ T {--------------------------------------------------------
 jujrc_latch.sym  phase latch and drivers
 --------------------------------------------------------} -120 -260 0 0 0.2 0.2 {hide=instance}
 L 4 -100 -160 100 -160 {}
-L 4 100 -160 100 160 {}
-L 4 100 160 -100 160 {}
-L 4 -100 160 -100 -160 {}
+L 4 100 -160 100 200 {}
+L 4 100 200 -100 200 {}
+L 4 -100 200 -100 -160 {}
 B 5 -122.5 -142.5 -117.5 -137.5 {name=vdd dir=inout}
 L 4 -120 -140 -100 -140 {}
 T {vdd} -95 -145 0 0 0.15 0.15 {}
@@ -23,9 +23,15 @@ T {vss} -95 -105 0 0 0.15 0.15 {}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=en dir=in}
 L 4 -120 -60 -100 -60 {}
 T {en} -95 -65 0 0 0.15 0.15 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=range dir=in}
+L 4 -120 100 -100 100 {}
+T {range} -95 95 0 0 0.15 0.15 {}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=vbp dir=in}
 L 4 -120 -20 -100 -20 {}
 T {vbp} -95 -25 0 0 0.15 0.15 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=vbc dir=in}
+L 4 -120 140 -100 140 {}
+T {vbc} -95 135 0 0 0.15 0.15 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=trip_a dir=in}
 L 4 -120 20 -100 20 {}
 T {trip_a} -95 15 0 0 0.15 0.15 {}
@@ -53,5 +59,11 @@ T {rst_b} 95 55 0 1 0.15 0.15 {}
 B 5 117.5 97.5 122.5 102.5 {name=clk dir=out}
 L 4 100 100 120 100 {}
 T {clk} 95 95 0 1 0.15 0.15 {}
+B 5 117.5 137.5 122.5 142.5 {name=core_en dir=out}
+L 4 100 140 120 140 {}
+T {core_en} 95 135 0 1 0.15 0.15 {}
+B 5 117.5 177.5 122.5 182.5 {name=core_range dir=out}
+L 4 100 180 120 180 {}
+T {core_range} 95 175 0 1 0.15 0.15 {}
 T {@symname} 0 -175 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 165 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 205 0 0 0.2 0.2 {hcenter=true}

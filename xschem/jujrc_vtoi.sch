@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} -320 500 0 0 {name=l4f lab=en}
 C {devices/lab_pin.sym} -280 470 0 1 {name=l4g lab=vdd}
 C {devices/lab_pin.sym} -280 500 0 1 {name=l4h lab=vdd}
 T {vbpsw_high off} -240 455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=Mpd3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 680 0 1 {name=l5a lab=vbc}
-C {devices/lab_pin.sym} -20 650 0 0 {name=l5b lab=en}
-C {devices/lab_pin.sym} 20 620 0 1 {name=l5c lab=vdd}
-C {devices/lab_pin.sym} 20 650 0 1 {name=l5d lab=vdd}
-T {cascodes off} 60 605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=Mpd3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 620 0 1 {name=l5a lab=vbc}
+C {devices/lab_pin.sym} -20 650 0 0 {name=l5b lab=enb}
+C {devices/lab_pin.sym} 20 680 0 1 {name=l5c lab=vss}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l5d lab=vss}
+T {cascodes parked on, near their 0.27 V bias} 60 605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mpd4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l6a lab=vbn}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l6b lab=enb}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l7c lab=vss}
 T {string unit: heads halve the TC} 560 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 500 150 0 0 {name=Rb[3:0] W=0.5 L=62.8 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 120 0 1 {name=l8a lab=vdiv,db[2:0]}
-C {devices/lab_pin.sym} 500 180 0 1 {name=l8b lab=db[2:0],vss}
+C {devices/lab_pin.sym} 500 180 0 1 {name=l8b lab=db[2:0],dsw}
 T {27 kOhm: alpha near 1/2, TC of alpha offsets the string} 560 105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=Cf W=31.4 L=31.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 270 0 1 {name=l9a lab=vdiv}
@@ -191,10 +191,10 @@ C {devices/lab_pin.sym} 2020 700 0 1 {name=l27d lab=vdd}
 T {10 uA/sq: vbc one Vsg plus 0.3 V below vdd} 2060 655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=Mbn W=3 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 820 0 1 {name=l28a lab=vbc}
-C {devices/lab_pin.sym} 1980 850 0 0 {name=l28b lab=vbn}
+C {devices/lab_pin.sym} 1980 850 0 0 {name=l28b lab=vbr}
 C {devices/lab_pin.sym} 2020 880 0 1 {name=l28c lab=vss}
 C {devices/lab_pin.sym} 2020 850 0 1 {name=l28d lab=vss}
-T {one nfet unit} 2060 805 0 0 0.2 0.2 {}
+T {one nfet unit on the unfiltered copy: vbc follows the master at once} 2060 805 0 0 0.2 0.2 {}
 
 T {Reference filter} 2000 950 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1050 0 0 {name=Rn[4:0] W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
@@ -258,3 +258,34 @@ C {devices/lab_pin.sym} 3000 1030 0 1 {name=l52b lab=vss}
 C {devices/capa.sym} 3000 900 0 0 {name=Cw10 value=2f m=1}
 C {devices/lab_pin.sym} 3000 870 0 1 {name=l49a lab=t0}
 C {devices/lab_pin.sym} 3000 930 0 1 {name=l49b lab=vss}
+T {Divider switch and range dummy} 3340 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=Mdsw W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -30 0 1 {name=lq1 lab=dsw}
+C {devices/lab_pin.sym} 3420 30 0 1 {name=lq2 lab=vss}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=lq3 lab=en}
+C {devices/lab_pin.sym} 3420 0 0 1 {name=lq4 lab=vss}
+T {opens the divider while en is low: about 30 Ohm, 0.1 % of its lower half} 3460 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 160 0 0 {name=Mri_p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 190 0 1 {name=lq5 lab=range_b}
+C {devices/lab_pin.sym} 3420 130 0 1 {name=lq6 lab=vdd}
+C {devices/lab_pin.sym} 3380 160 0 0 {name=lq7 lab=range}
+C {devices/lab_pin.sym} 3420 160 0 1 {name=lq8 lab=vdd}
+T {minimum inverter} 3460 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 320 0 0 {name=Mri_n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 290 0 1 {name=lq9 lab=range_b}
+C {devices/lab_pin.sym} 3420 350 0 1 {name=lq10 lab=vss}
+C {devices/lab_pin.sym} 3380 320 0 0 {name=lq11 lab=range}
+C {devices/lab_pin.sym} 3420 320 0 1 {name=lq12 lab=vss}
+T {minimum inverter} 3460 315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 480 0 0 {name=Msswd W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 450 0 1 {name=lq13 lab=dummy}
+C {devices/lab_pin.sym} 3420 510 0 1 {name=lq14 lab=sh}
+C {devices/lab_pin.sym} 3380 480 0 0 {name=lq15 lab=range_b}
+C {devices/lab_pin.sym} 3420 480 0 1 {name=lq16 lab=vss}
+T {as Mssw: high-range sinks into the dummy in the low range} 3460 475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 640 0 0 {name=Mdd W=15.2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 670 0 1 {name=lq17 lab=dummy}
+C {devices/lab_pin.sym} 3420 610 0 1 {name=lq18 lab=vdd}
+C {devices/lab_pin.sym} 3380 640 0 0 {name=lq19 lab=dummy}
+C {devices/lab_pin.sym} 3420 640 0 1 {name=lq20 lab=vdd}
+T {the 16 high-range diode units in one: sh stays at its running level} 3460 635 0 0 0.2 0.2 {}
