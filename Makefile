@@ -18,7 +18,8 @@ LAYOUTS   := $(DRAWN:%=build/gds/%.gds)
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSC_RUN   := build/signoff/jujrc.sim.osc/spec/osc/tt
 
-.PHONY: all netlists layout typical jitter-check test model-test pytest signoff crossings records \
+.PHONY: all netlists layout typical jitter-check test model-test pytest signoff crossings records trim-mim \
+        transitions \
         model-agreement model-records clean
 
 all: netlists layout typical
@@ -71,13 +72,27 @@ signoff: netlists layout
 # Records outside CI
 # ------------------------------------------------------------------------------
 
-# each block's shortest bench at the crossings of benches/crossings.toml
+# each block's shortest bench, and the edges bench, at the crossings of
+# benches/crossings.toml
 crossings: netlists layout
 	@mkdir -p build/records
 	signoff sim benches/crossings.toml stability --at code=0,31 --at range=0,1 \
 	    --out build/records/crossings_stability | tee build/records/crossings_stability.txt
 	signoff sim benches/crossings.toml comp latch startup ramp trim_low trim_high \
-	    --out build/records/crossings | tee build/records/crossings.txt
+	    -j $(SIM_JOBS) --out build/records/crossings | tee build/records/crossings.txt
+	signoff sim benches/crossings.toml edges --at sequence=1,2,3 -j $(SIM_JOBS) \
+	    --out build/records/crossings_edges | tee build/records/crossings_edges.txt
+
+# trim codes with the metal4-over-metal3 charge of the MIM units (about 25 fF
+# a unit, 100 fF a ramp) taken out of the extracted ramp, at ff_hot and at the
+# crossings with fast transistors and fast passives
+trim-mim: netlists layout
+	@mkdir -p build/records
+	signoff sim signoff/jujrc.toml trim_low trim_high --corner ff_hot --samples 0 \
+	    --at mim_shield_ff=100 -j $(SIM_JOBS) --out build/records/trim_mim | tee build/records/trim_mim.txt
+	signoff sim benches/crossings.toml trim_low trim_high --corner ff_hot_1v7,ff_cold_rc_low \
+	    --at mim_shield_ff=100 -j $(SIM_JOBS) --out build/records/trim_mim_crossings \
+	    | tee build/records/trim_mim_crossings.txt
 
 # current ratios and master shift at codes 0, 16 and 31, every corner
 records: netlists layout

@@ -29,6 +29,27 @@ xrange   range_n  0 0 vdd_log vdd_log range  sky130_fd_sc_hd__inv_1
 }
 
 # ------------------------------------------------------------------------------
+# Whole oscillator and its clock load
+# ------------------------------------------------------------------------------
+
+# kit clock buffer, four flops and 100 fF of wire on clk
+proc clock_load {} {
+    return "xroot    clk 0 0 vdd_log vdd_log clk_root  sky130_fd_sc_hd__clkbuf_16
+xflop1   clk 0 0 0 vdd_log vdd_log q1      sky130_fd_sc_hd__dfxtp_1
+xflop2   clk 0 0 0 vdd_log vdd_log q2      sky130_fd_sc_hd__dfxtp_1
+xflop3   clk 0 0 0 vdd_log vdd_log q3      sky130_fd_sc_hd__dfxtp_1
+xflop4   clk 0 0 0 vdd_log vdd_log q4      sky130_fd_sc_hd__dfxtp_1
+cwire    clk 0 100f
+"
+}
+
+# the top cell on the deck head's pins, with its clock load
+proc oscillator {} {
+    return "xdut     vdd_dut 0 vref en range trim4 trim3 trim2 trim1 trim0 clk  jujrc
+[clock_load]"
+}
+
+# ------------------------------------------------------------------------------
 # Bias: OTA and voltage-to-current converter with the top cell's wire loads
 # ------------------------------------------------------------------------------
 

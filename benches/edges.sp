@@ -17,6 +17,10 @@ jujrc clk edges through enable, trim and range changes, disable and power-up
 .csparam half = {vdd / 2}
 .csparam full = {vdd}
 
+* Sequence 1 runs mostly in the low range, where a 0.5 ns step is as good as
+* 0.25 ns for figures judged against the same run's settled periods.
+.csparam step = {sequence == 1 ? 0.5n : 0.25n}
+
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
@@ -63,17 +67,17 @@ cwire    clk 0 100f
 set num_threads=1
 set wr_singlescale
 save v(clk) v(en) v(range) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd_dut)
-+ i(vdut) i(vref)
++ i(vdut) i(vref) v(xdut.ramp_a) v(xdut.ramp_b)
 
 * Each event is made at a stop of one transient: the pin sources are altered
 * there and the run resumed. A disable waits for a clk rising edge and falls
 * a quarter of a high pulse later, so it always lands inside a high pulse.
-* One step limit holds for the whole transient, 0.25 ns for both ranges.
+* One step limit holds for the whole transient.
 
 if seq = 1
   * en rises, low range; trim 16 to 15 and back; range to high; en falls
   stop when time > 0.3u
-  tran 0.1n 40u 0 0.25n
+  tran 0.1n 40u 0 $&step
   delete all
   alter ven_n dc=0
   stop when time > 5u
@@ -116,7 +120,7 @@ if seq = 2
   * en rises, high range; range to low; en falls in a low-range pulse;
   * range high while en is low; en rises 200 ns after it fell; en falls
   stop when time > 0.3u
-  tran 0.1n 40u 0 0.25n
+  tran 0.1n 40u 0 $&step
   delete all
   alter ven_n dc=0
   stop when time > 3u
@@ -130,7 +134,7 @@ end
 if seq = 3
   * supply ramps with en high, high range; range to low; en falls
   stop when time > 3.5u
-  tran 0.1n 40u 0 0.25n
+  tran 0.1n 40u 0 $&step
   delete all
   alter vrange_n dc=$&full
   let t_off = 7u
@@ -184,9 +188,9 @@ if seq = 2
   alter ven_n dc=$&full
 end
 
-* park and currents with en low
-let t_end = t_fall + 1u
-let t_rest = t_end - 0.2u
+* park and currents with en low, after the stall timer has run out
+let t_end = t_fall + 3u
+let t_rest = t_end - 0.5u
 stop when time > $&t_end
 resume
 meas tran idd_off avg i(vdut) from=$&t_rest to=$&t_end
@@ -196,5 +200,6 @@ let iref_off_ua = -1e6 * iref_off
 print idd_off_ua iref_off_ua
 
 wrdata edges.txt v(clk) v(en) v(range) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd_dut)
+wrdata edges_ramps.txt v(clk) v(en) v(range) v(xdut.ramp_a) v(xdut.ramp_b)
 .endc
 .end

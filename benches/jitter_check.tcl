@@ -190,13 +190,7 @@ gnoise_b 0 ramp_b drive_b 0 $gm
     set stop [format %.4g [expr {1e-7 * ceil(1e7 * ($settle + ($periods + 6) / $frequency))}]]
     append text "
 * clk load
-xroot    clk 0 0 vdd_log vdd_log clk_root  sky130_fd_sc_hd__clkbuf_16
-xflop1   clk 0 0 0 vdd_log vdd_log q1      sky130_fd_sc_hd__dfxtp_1
-xflop2   clk 0 0 0 vdd_log vdd_log q2      sky130_fd_sc_hd__dfxtp_1
-xflop3   clk 0 0 0 vdd_log vdd_log q3      sky130_fd_sc_hd__dfxtp_1
-xflop4   clk 0 0 0 vdd_log vdd_log q4      sky130_fd_sc_hd__dfxtp_1
-cwire    clk 0 100f
-
+[clock_load]
 .control
 set num_threads=1
 setseed $seed_noise

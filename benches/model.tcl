@@ -407,14 +407,7 @@ proc oscillator_deck {range level periods} {
 .options klu
 ven_n    en_n     0  pwl(0 $vdd 0.2u $vdd 0.201u 0)
 xen      en_n     0 0 vdd_log vdd_log en     sky130_fd_sc_hd__inv_1
-xdut     vdd_dut 0 vref en range trim4 trim3 trim2 trim1 trim0 clk  jujrc
-xroot    clk 0 0 vdd_log vdd_log clk_root  sky130_fd_sc_hd__clkbuf_16
-xflop1   clk 0 0 0 vdd_log vdd_log q1      sky130_fd_sc_hd__dfxtp_1
-xflop2   clk 0 0 0 vdd_log vdd_log q2      sky130_fd_sc_hd__dfxtp_1
-xflop3   clk 0 0 0 vdd_log vdd_log q3      sky130_fd_sc_hd__dfxtp_1
-xflop4   clk 0 0 0 vdd_log vdd_log q4      sky130_fd_sc_hd__dfxtp_1
-cwire    clk 0 100f
-.control
+[oscillator].control
 set num_threads=1
 save v(clk)
 tran 0.1n $stop 0 $step_max

@@ -8,8 +8,9 @@ jujrc whole oscillator, low range then high range
 .param code=16
 
 * Low codes run slower, so the low range runs longer below code 16 to keep
-* 16 clean periods after the first valid edge at ss_cold.
-.param low_stop = {12u + 6u * max(16 - code, 0) / 16}
+* 16 clean periods after the first valid edge at ss_cold, which comes about
+* 2.8 us after en there because the bias settles from below.
+.param low_stop = {15u + 7.5u * max(16 - code, 0) / 16}
 .csparam low_stop = low_stop
 
 * ------------------------------------------------------------------------------

@@ -46,9 +46,11 @@ set num_threads=1
 save v(vref) v(xdut.ramp_a) v(xdut.ramp_b) v(xdut.rst_a) v(xdut.rst_b)
 let half = supply / 2
 
-* low range, settled after 3 us even at ss_cold
-tran 0.1n 5u 0 0.25n
-let from = 3u
+* The bias settles from below through the sink filter, so each range is
+* measured only once its periods have settled at ss_cold: low range from 5 us,
+* high range from 3.5 us after the start of its run.
+tran 0.1n 7u 0 0.25n
+let from = 5u
 * ------------------------------------------------------------------------------
 * Charge time from reset release to the reference, and start loss
 * ------------------------------------------------------------------------------
@@ -72,8 +74,8 @@ print skew_low_pct start_loss_low_ns charge_low_ns
 
 * high range
 alter vrange_n dc=0
-tran 0.05n 2.5u 0 0.1n
-let from = 1.5u
+tran 0.05n 4.5u 0 0.1n
+let from = 3.5u
 meas tran vx find v(vref) at=$&from
 meas tran release_a when v(xdut.rst_a)=$&half fall=1 td=$&from
 meas tran release_b when v(xdut.rst_b)=$&half fall=1 td=$&from

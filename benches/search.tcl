@@ -11,14 +11,41 @@ set settle_tol 0.001
 # Whole-oscillator deck with pins through kit inverters
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] blocks.tcl]
+
+# Magic charges metal4 over metal3 inside each MIM unit although the capm plate
+# shields it, about 25 fF a unit. The record of make trim-mim takes that much
+# out of each ramp (parameter mim_shield_ff, per ramp) with a negative
+# capacitor in a copy of the top cell; no sign-off row sets it.
+proc top_cell {} {
+    global env root
+    set path [file join $root spice jujrc.spice]
+    if {![info exists env(SIGNOFF_MIM_SHIELD_FF)]} { return $path }
+    set shield $env(SIGNOFF_MIM_SHIELD_FF)
+    if {![string is double -strict $shield] || $shield <= 0} { fail "mim_shield_ff is not a positive number" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set caps "cshield_a ramp_a vss -${shield}f\ncshield_b ramp_b vss -${shield}f\n.ends jujrc"
+    if {[regsub -line {^\.ends jujrc\s*$} $text $caps text] != 1} {
+        fail "no .ends jujrc in the top cell"
+    }
+    set copy [file join $env(SIGNOFF_DIR) jujrc_shielded.spice]
+    set handle [open $copy w]
+    puts -nonewline $handle $text
+    close $handle
+    return $copy
+}
+
 proc write_oscillator_deck {deck title range_level} {
     global env root
+    set top [top_cell]
     set out [open $deck w]
     puts $out $title
     puts $out ".options klu"
     puts $out ".include $env(SIGNOFF_HEADER)"
     puts $out ".include $env(SIGNOFF_NETLIST)"
-    puts $out ".include $root/spice/jujrc.spice"
+    puts $out ".include $top"
     puts $out "
 vdut     vdd_dut  0  1.8
 vlogic   vdd_log  0  1.8
@@ -33,14 +60,7 @@ xrange   range_n  0 0 vdd_log vdd_log range  sky130_fd_sc_hd__inv_1"
         puts $out "xtrim$bit trim${bit}_n 0 0 vdd_log vdd_log trim$bit sky130_fd_sc_hd__inv_1"
     }
     puts $out "
-xdut     vdd_dut 0 vref en range trim4 trim3 trim2 trim1 trim0 clk  jujrc
-xroot    clk 0 0 vdd_log vdd_log clk_root  sky130_fd_sc_hd__clkbuf_16
-xflop1   clk 0 0 0 vdd_log vdd_log q1      sky130_fd_sc_hd__dfxtp_1
-xflop2   clk 0 0 0 vdd_log vdd_log q2      sky130_fd_sc_hd__dfxtp_1
-xflop3   clk 0 0 0 vdd_log vdd_log q3      sky130_fd_sc_hd__dfxtp_1
-xflop4   clk 0 0 0 vdd_log vdd_log q4      sky130_fd_sc_hd__dfxtp_1
-cwire    clk 0 100f
-.end"
+[oscillator].end"
     close $out
 }
 
@@ -186,6 +206,7 @@ proc start_search {start step_max} {
     send "option temp=27"
     set now $start
     send "stop when time > $now"
+    send "save v(clk)"
     send "tran 0.2n 400u 0 $step_max"
 }
 

@@ -46,6 +46,7 @@ send "option temp=$corner_t"
 set now $start
 send "delete all"
 send "stop when time > $now"
+send "save v(clk)"
 send "tran 0.2n 400u 0 $step_max"
 set found [settle]
 set periods [lrange $found 0 1]

@@ -84,17 +84,19 @@ The pins of the top cell jujrc are listed below.
      - 0.6 V threshold reference, up to 1 kOhm source impedance
    * - en
      - in
-     - high runs the oscillator; low holds clk low and both capacitors
-       discharged
+     - high runs the oscillator; after en falls the running high pulse
+       completes, then clk is parked low and both capacitors are discharged
    * - range
      - in
-     - low selects 2 MHz, high selects 16 MHz; static while running
+     - low selects 2 MHz, high selects 16 MHz; may change while running, and
+       a change while en is low takes effect at the next enable
    * - trim4 .. trim0
      - in
-     - frequency trim, frequency rises with the code; static
+     - frequency trim, frequency rises with the code; may change while running
    * - clk
      - out
-     - CMOS clock
+     - CMOS clock; every edge from the first after en rises to the park after
+       en falls is one the clocked logic may take (section 5.3)
 
 4 Operating conditions
 ======================
@@ -134,11 +136,16 @@ and C) and ff_hot (1.9 V, 85 C, low R and C).
 5.1 Enable and start-up
 -----------------------
 
-While en is low the OTA and the bias are powered down, clk is low and both
-capacitors are shorted. After en rises, the latch holds phase A until a copy
-of the master current shows that the bias is up. The first valid edge then
-follows within the figures of section 6.3. Under a supply ramp with en tied
-high the same hold applies.
+While en is low the OTA and the bias are powered down, the reference
+divider is open, clk is low and both capacitors are shorted. The cascode
+bias vbc is held at vss, near its running level of about 0.27 V, and comes
+from the unfiltered copy of the master once en rises, so the cascodes conduct
+from the start and the bias rises from below without overshoot. The latch
+holds phase A until a cascoded copy of the master current shows that the
+bias is up. The gate bias of the charging sources then settles through the
+sink filter, so the first periods are slow, never fast, and the first valid
+edge follows within the figures of section 6.3. Under a supply ramp with en
+tied high the same hold applies.
 
 5.2 Trim
 --------
@@ -151,6 +158,27 @@ stores one code for each range. Each range's legs copy a diode built of their
 own unit, so the high range follows the string in proportion: its current is
 9.6 times the low range's, within 1.5 % over codes 0, 16 and 31 at every
 corner.
+
+5.3 Transitions
+---------------
+
+The oscillator gives only edges that the clocked logic may take, from the
+first edge after en rises, or after the supply ramps with en high, until clk
+is parked after en falls. No period is faster than the range's frequency
+tolerance above the settled frequency, and no pulse is shorter than the duty
+limit allows.
+
+When en falls, the latch keeps the core enabled (its output core_en) until
+it is back in phase A, so the running high pulse completes and clk is then
+parked low. A timer of about 1.5 us ends the wait if a ramp has stalled, for
+example with the reference lost. The range pin reaches the cells through a
+latch that is transparent while en is high, so range may change while
+running, and a change made while en is low takes effect at the next enable.
+In the low range the high-range sinks feed a dummy diode, so a change to the
+high range finds them already in saturation and the new current is there
+from the next ramp. That dummy diode costs about 42 uA of supply current in
+the low range. Trim may change while running, and the string settles
+monotonically.
 
 6 Electrical characteristics
 ============================

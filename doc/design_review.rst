@@ -12,7 +12,9 @@ part in it (findings R1 to R8). Each finding below names the case that failed,
 how serious it is, what the design does about it and the run that covers it.
 A run that does not exist yet is named as missing. Figures come from the runs
 listed in the README results table. The model and its bench were then
-read against the transistor records (findings M1 to M3).
+read against the transistor records (findings M1 to M3). The whole
+oscillator was then run through enable, disable, range and trim changes
+(findings R9 to R13), and a plan for its repair was reviewed (T1 to T5).
 
 2 Findings on the plan
 ======================
@@ -261,7 +263,143 @@ the first model records, the bench decks and their logs.
        static phases with ideal sources.
      - model_low and model_high.
 
-5 Open points
+5 Findings on the whole oscillator
+==================================
+
+With every row met, the oscillator was run through what a microcontroller
+does to its clock: enable, disable, range and trim changes while running, a
+short en pulse and a late or lost reference (tt, code 16, drawn cells
+extracted). The table lists the five findings. The before and after figures
+are edges bench runs at tt, code 16, on the circuit before and after the
+repair (failure log, section 1.8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - En rises in the high range: a 3.0 ns pulse, then half periods up to
+       43 % fast for about 1.4 us. vbc was parked at vdd and waited on the
+       filtered sink bias, so the master's cascode and the high-range
+       diode's cascode were off, the follower pulled vbp to 0.15 V and the
+       bias detector asserted on that overcurrent. The first low-range
+       period was 13 % fast.
+     - Serious
+     - vbc is parked at vss while en is low, near its 0.27 V bias, and its
+       nfet takes the unfiltered reference copy, so the cascodes conduct from
+       the first nanosecond. The bias detector copies the master through a
+       cascode on vbc, trips near a third of full current and is cleared
+       while the core is off. The bias now starts from below and settles
+       through the sink filter, so early periods are slow, never fast. The
+       planned bypass of the sink filter was tried with a 1.5 us timer and
+       not kept, because it passed the loop's settling overshoot to the sinks
+       (5.4 % fast at tt, sequence 3).
+     - edges_fast_low, edges_fast_high and edges_short_pulse at every corner
+       in sequences 1 to 3; first_edge_low and first_edge_high.
+   * - R10
+     - Range low to high while running: half periods up to 45 % fast for
+       about 2 us, because the 17 high-range sinks sat at zero drain voltage
+       in the low range and entering saturation kicked vbn.
+     - Serious
+     - In the low range the sinks conduct through a switch on the inverse of
+       range into a dummy diode of the 16 high-range units in one device, so
+       their drain stays near its running level.
+     - Sequence 1 of the edges bench (edges_fast_high); the planted fault
+       range_sinks_starved, which ties that switch off.
+   * - R11
+     - En falls inside a high pulse and clk falls at once, leaving a cut
+       pulse.
+     - Minor
+     - The latch makes core_en, which stays high after en falls until the
+       latch is back in phase A, and the OTA, converter and comparators run
+       from it, so the last high pulse is whole. A timer of about 1.5 us ends
+       a pulse whose ramp has stalled. A latch on range, transparent while en
+       is high, holds the range while en is low, so a change then never
+       reaches the last pulse.
+     - edges_short_pulse in sequences 1 and 2; the time from en falling to
+       park, printed as edges.park_ns.
+   * - R12
+     - With en low the divider draws 11.0 uA from vref, 11 mV across a 1 kOhm
+       source.
+     - Minor
+     - An nfet of W=20 at the vss end of the divider opens it while the core
+       is off. About 30 Ohm against 27 kOhm, so it moves alpha by about
+       0.05 %, and its temperature coefficient moves alpha by under 0.02 %
+       over -40 to 85 C. The frequency shift is trimmed out.
+     - edges.iref_off_ua and edges.idd_off_ua, taken from the transient at
+       every corner.
+   * - R13
+     - Magic's extraction charges about 25 fF of metal4 over metal3 inside
+       each MIM unit that the capm plate shields, so the sign-off netlist
+       reads about 4 % high in C and silicon would trim about two codes lower.
+     - Minor
+     - None in the circuit. The trim codes with that capacitance taken out
+       are to be recorded at ff_hot and the fast crossings. That record has
+       not been made yet and is listed in signoff/pending.
+     - Missing: the record of trim codes without the double-counted
+       capacitance.
+
+6 Findings on the transitions plan
+==================================
+
+A first repair planned a synthesised clock controller with a ready count. Its
+review changed the plan to the analog repair above, which keeps the
+specification's "no control logic". The table lists the five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - One ready count cannot serve both ranges: at ss_cold only two low-range
+       periods fit the first-edge row, while the high range needs about 22.
+     - Serious
+     - No count. The start-up itself is made free of overshoot, so the first
+       edge is not fast.
+     - edges rows and first_edge rows at every corner.
+   * - T2
+     - An asynchronous stop by en cuts the running high pulse, and a row
+       window that ends at the en fall cannot see it.
+     - Serious
+     - The latch stops only in clk's low phase, with a timer for a stalled
+       ramp; the edges window runs until clk is parked.
+     - edges_short_pulse, sequences 1 and 2.
+   * - T3
+     - A range change while en is low reaches the core in the wrong place,
+       or a period in the wrong range passes a row.
+     - Serious
+     - Range reaches the cells through the range latch, transparent while en
+       is high. Each period is judged against the range on the pin at its
+       end, and a period that spans a change against the faster setting.
+     - Sequence 2 of the edges bench.
+   * - T4
+     - With en high while the supply ramps, state that only en resets starts
+       at random.
+     - Serious
+     - The bias-up hold covers the supply ramp; the range latch is
+       transparent and the stall timer is reset with en high.
+     - Sequence 3 of the edges bench.
+   * - T5
+     - A controller in every whole-oscillator bench would take CI from 62 to
+       more than 110 minutes.
+     - Serious
+     - No controller: the repair adds 35 transistors to two leaf cells, and the
+       edges bench runs as three short sequences in parallel. The reduction
+       of CI to 200 core-minutes has not been made yet and is listed in
+       signoff/pending.
+     - The CI wall time recorded in the README.
+
+7 Open points
 =============
 
 The drawn wiring costs time at each ramp start. On the extracted ramp the

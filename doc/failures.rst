@@ -282,6 +282,71 @@ the window, the measure failed and the bench exited with no figure
 A bench that cannot measure is no catch. Fix: the window leaves room for a
 clock 35 % slower than the model.
 
+1.8 Transitions
+---------------
+
+The figures in this section are edges bench runs at code 16 (`signoff sim
+signoff/jujrc.toml edges --at sequence=1,2,3`), with the drawn cells
+extracted. The run before the repairs is on the circuit of commit 8f91fa5 at
+tt; the runs after are on commit 0a8f72c at every corner.
+
+**Overspeed after enable.** With the circuit of commit 8f91fa5, sequence 2 at
+tt gave a 3.2 ns pulse 0.54 us after en and half periods from 22.2 ns growing
+to the settled 31.8 ns over 2 us, so edges.fast_high_pct read 43.2 % and
+edges.short_pulse_pct 4.9 %. Sequence 3 (supply ramp with en high) read
+26.1 % and 5.1 %, and sequence 1 read 13.2 % fast in the low range. Cause:
+vbc was parked at vdd and came down only as the filtered sink bias rose, so
+both cascodes were off and the high-range diode was starved (finding R9).
+Fix: vbc parked at vss and biased from the unfiltered reference copy, and a
+cascoded, cleared bias detector. After the fix the start is monotonic from
+below, and the fastest high-range period at enable is 0.5 to 0.6 % above the
+settled one at every corner (sequences 2 and 3).
+
+**Overspeed after a range change.** Sequence 1 at tt on commit 8f91fa5 gave
+45.8 % fast in the high range after range went high while running. Cause: the
+high-range sinks sat in triode with no drain path in the low range (R10).
+Fix: a dummy diode that the sinks feed in the low range. After the fix the
+same step reads 1.80 % at tt, 2.06 % at ss_cold and 2.14 % at ff_hot.
+
+**Filter bypass passes the start-up overshoot.** A switch across the sink
+filter, closed for the first 1.5 us after enable by a timer in jujrc_vtoi,
+brought the high range to its settled period within 0.5 us, but the first
+periods came 4.6 % (sequence 2) and 5.4 % (sequence 3) fast at tt, because
+the sinks then followed the loop's settling overshoot (scratch runs of the
+edges deck at tt). Fix: the bypass was removed. Without it the bias settles
+through the filter from below, and a trimmed part is still 2 to 3 % slow
+2.3 us after enable at tt.
+
+**Cut pulse at disable.** On commit 8f91fa5, en falling 120 ns into a
+258 ns low-range high pulse ended it at once. Fix: core_en holds the core
+on until the latch is back in phase A (R11). A first version still gave a
+185 ns pulse in sequence 2, because range went high 50 ns after en fell and
+the running ramp took the high-range current (scratch run at tt). Fix: a
+range latch, transparent while en is high. After both fixes the shortest
+pulse is 48.8 to 49.7 % of the settled period at every corner.
+
+**Ramp skew read during the bias settling.** With the bias settling from
+below, ramp_skew at ss_cold read 7.1 to 11.4 % over the five samples (one
+above the 10 % limit, `signoff run signoff/ramp.toml`), and the high-range
+start loss 8.3 ns. Cause: the ramp bench measured one charge of each side 1.3
+us after enable in the high range, while the current was still rising, so
+side A's earlier charge was the longer. Fix: the low range is measured from
+5 us and the high range from 3.5 us after the start of its run. At ss_cold the
+five samples then read 0.94 to 2.16 % (`signoff sim signoff/ramp.toml ramp
+--corner ss_cold --samples 5`).
+
+**Idle current of the parked cascode bias.** With vbc parked at vss while en
+is low, its diode Mb conducted about 5.7 uA from vdd, so the supply current
+with en low read 5.7 uA at tt in sequence 2. Fix: a pfet in series with Mb,
+off while en is low. The supply current with en low then read 0.26 uA at tt,
+2.5 to 3 us after the disable.
+
+**Supply current after disable.** With the stall timer's inverter at minimum
+size, the supply current 0.8 to 1.0 us after disable read 5.9 uA at tt and
+13.6 uA at ff_hot, because the inverter conducts while the timer node passes
+mid-rail. Fix: a long inverter (W=0.42, L=1), and the current is taken 2.5 to
+3 us after the disable, when the timer has run out.
+
 2 Attempts at missed rows
 =========================
 

@@ -186,7 +186,7 @@ T {nfet unit 3/12: strong inversion, 36 um2 for low flicker; every sink repeats 
 C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=Mb W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 730 0 1 {name=l27a lab=vbc}
 C {devices/lab_pin.sym} 1980 700 0 0 {name=l27b lab=vbc}
-C {devices/lab_pin.sym} 2020 670 0 1 {name=l27c lab=vdd}
+C {devices/lab_pin.sym} 2020 670 0 1 {name=l27c lab=vbc_top}
 C {devices/lab_pin.sym} 2020 700 0 1 {name=l27d lab=vdd}
 T {10 uA/sq: vbc one Vsg plus 0.3 V below vdd} 2060 655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=Mbn W=3 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -289,3 +289,9 @@ C {devices/lab_pin.sym} 3420 610 0 1 {name=lq18 lab=vdd}
 C {devices/lab_pin.sym} 3380 640 0 0 {name=lq19 lab=dummy}
 C {devices/lab_pin.sym} 3420 640 0 1 {name=lq20 lab=vdd}
 T {the 16 high-range diode units in one: sh stays at its running level} 3460 635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 1280 0 0 {name=Mbs W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 1310 0 1 {name=lq101 lab=vbc_top}
+C {devices/lab_pin.sym} 3420 1250 0 1 {name=lq102 lab=vdd}
+C {devices/lab_pin.sym} 3380 1280 0 0 {name=lq103 lab=enb}
+C {devices/lab_pin.sym} 3420 1280 0 1 {name=lq104 lab=vdd}
+T {opens the vbc diode while en is low, so the park at vss draws no current} 3460 1275 0 0 0.2 0.2 {}

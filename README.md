@@ -54,10 +54,10 @@ layouts wherever they appear.
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | vref | analog in | 0.6 V reference, up to 1 kOhm source impedance |
-| en | in | high runs the oscillator; low holds clk low and both capacitors discharged |
-| range | in | low selects 2 MHz, high selects 16 MHz; static |
-| trim4 .. trim0 | in | frequency trim, frequency rises with the code; static |
-| clk | out | CMOS clock |
+| en | in | high runs the oscillator; after en falls the running high pulse completes, then clk is parked low and both capacitors are discharged |
+| range | in | low selects 2 MHz, high selects 16 MHz; may change while running, and a change while en is low takes effect at the next enable |
+| trim4 .. trim0 | in | frequency trim, frequency rises with the code; may change while running |
+| clk | out | CMOS clock; every edge from the first after en rises to the park after en falls is valid |
 
 ## 2 Results
 
