@@ -335,17 +335,14 @@ side A's earlier charge was the longer. Fix: the low range is measured from
 five samples then read 0.94 to 2.16 % (`signoff sim signoff/ramp.toml ramp
 --corner ss_cold --samples 5`).
 
-**Idle current of the parked cascode bias.** With vbc parked at vss while en
-is low, its diode Mb conducted about 5.7 uA from vdd, so the supply current
-with en low read 5.7 uA at tt in sequence 2. Fix: a pfet in series with Mb,
-off while en is low. The supply current with en low then read 0.26 uA at tt,
-2.5 to 3 us after the disable.
-
-**Supply current after disable.** With the stall timer's inverter at minimum
-size, the supply current 0.8 to 1.0 us after disable read 5.9 uA at tt and
-13.6 uA at ff_hot, because the inverter conducts while the timer node passes
-mid-rail. Fix: a long inverter (W=0.42, L=1), and the current is taken 2.5 to
-3 us after the disable, when the timer has run out.
+**Supply current with en low.** The supply current 0.8 to 1.0 us after the
+disable read 5.9 uA at tt and 13.6 uA at ff_hot (edges bench, every corner).
+The stall timer's inverter was taken first for the cause, since it conducts
+while the timer node passes mid-rail, so it was made long (W=0.42, L=1) and
+the current is now taken 2.5 to 3 us after the disable. That left 5.7 uA at
+tt. Cause: with vbc parked at vss, its diode Mb conducted from vdd. Fix: a
+pfet in series with Mb, off while en is low. The supply current with en low
+then read 0.26 uA at tt in sequence 2.
 
 2 Attempts at missed rows
 =========================
