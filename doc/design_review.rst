@@ -290,9 +290,10 @@ repair (failure log, section 1.8).
        bias detector asserted on that overcurrent. The first low-range
        period was 13 % fast.
      - Serious
-     - vbc is parked at vss while en is low, near its 0.27 V bias, and its
-       nfet takes the unfiltered reference copy, so the cascodes conduct from
-       the first nanosecond. The bias detector copies the master through a
+     - vbc is parked at vss while en is low, near its 0.27 V bias, with its
+       diode opened so that the park draws no current, and its nfet takes
+       the unfiltered reference copy, so the cascodes conduct from the first
+       nanosecond. The bias detector copies the master through a
        cascode on vbc, trips near a third of full current and is cleared
        while the core is off. The bias now starts from below and settles
        through the sink filter, so early periods are slow, never fast. The
