@@ -64,6 +64,11 @@ xschem leaf cell, and the top cell jujrc wires them.
                           │ bias-up hold, clk buffer  ├──► phases to jujrc_ramp
                           └───────────────────────────┘
 
+The latch also makes core_en and core_range. core_en enables the OTA, the
+converter and the comparators and stays high after en falls until clk is
+low. core_range is the range pin held while en is low, and it drives the
+converter, the ramps and the comparators.
+
 3 Pins
 ======
 

@@ -44,6 +44,11 @@ once for each range at 27 C and 1.8 V and held over supply and temperature.
                        └───────────────────────────┘
 ```
 
+The latch also makes core_en and core_range. core_en enables the OTA, the
+converter and the comparators and stays high after en falls until clk is
+low. core_range is the range pin held while en is low, and it drives the
+converter, the ramps and the comparators.
+
 The five leaf cells are xschem schematics in `xschem/`; the top cell
 `spice/jujrc.spice` is hand-written SPICE that wires them and carries 10 fF of
 estimated wire load on every net between cells. jujrc_comp and jujrc_ramp are
