@@ -335,6 +335,15 @@ side A's earlier charge was the longer. Fix: the low range is measured from
 five samples then read 0.94 to 2.16 % (`signoff sim signoff/ramp.toml ramp
 --corner ss_cold --samples 5`).
 
+**Latch set by a runt trip.** In the CI run of commit 5bd77cc the startup
+bench at ff_hot gave two clk pulses of 1.3 and 0.7 ns in the low range, so
+bias_startup had no value there. Cause: at ff_hot the low-range comparator
+output rises slowly, and the latch and reset path closed the ramp's reset
+before the output had finished its swing. The trips peaked at 0.43 to 1.9 V
+(scratch rerun of that deck), and a latch set from a 0.4 V trip could fall
+back. Fix: each trip reaches the latch through two inverters, so the latch
+always switches on a full-swing edge.
+
 **Supply current with en low.** The supply current 0.8 to 1.0 us after the
 disable read 5.9 uA at tt and 13.6 uA at ff_hot (edges bench, every corner).
 The stall timer's inverter was taken first for the cause, since it conducts
