@@ -661,8 +661,23 @@ checks the model, not logic.
 10 Open items
 =============
 
-Every row of the specification is met in run F (SIGNOFF PASS), and
-signoff/pending is empty since the model records of run H. Only a last line of SIGNOFF PASS from `signoff run signoff/jujrc.toml` is
-signed off. The stretch rows
-jitter_low_stretch (100 ps) and jitter_high_stretch (25 ps) are printed as
-missed and gate nothing.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. The items
+below stand in signoff/pending, which CI prints.
+
+* The sink filter is not bypassed during start-up. A bypass closed for 1.5 us
+  after enable passed the loop's settling overshoot to the sinks (5.4 % fast
+  at tt), so the bias settles through the filter from below, and the first
+  valid edge comes about 2 us after en.
+* The trim codes with the metal4-over-metal3 charge that Magic adds inside
+  each MIM unit taken out (about 25 fF a unit) are recorded by `make
+  trim-mim`. Until that record is in the README, pending lists it.
+* The crossings ss at 85 C and 1.9 V with R and C high and ff at -40 C and
+  1.7 V with R and C low are in benches/crossings.toml, and `make crossings`
+  runs the edges bench at every crossing, but these runs have not been made
+  on the repaired circuit. The records of section 4 of the README come from
+  the circuit before the repairs.
+* CI simulates well over the 200 core-minutes that let it land from a 2-core
+  machine; the README breaks its time down by bench.
+
+The stretch rows jitter_low_stretch (100 ps) and jitter_high_stretch (25 ps)
+are printed as missed and gate nothing.

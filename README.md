@@ -225,6 +225,44 @@ it, so no crossing row is kept open. The trim runs are one nominal sample.
 The passives-against-transistors crossings use codes 2 and 28, so the trim
 span keeps only a few codes in hand for mismatch there.
 
+On the repaired circuit (commit 39ed695) the edges bench was run at the
+crossings with `signoff sim benches/crossings.toml edges --at
+sequence=1,2,3`, and the run was stopped part way so that the CI run of
+section 2 had the cores. The table gives the worst figure over sequences 1
+to 3 where all three ran.
+
+| Crossing | fast_low_pct | fast_high_pct | short_pulse_pct |
+|---|---|---|---|
+| ff, 85 C, 1.7 V, R and C low | 1.17 % | 2.35 % | 48.6 % |
+| ss, -40 C, 1.7 V, R and C low | 1.02 % | 2.09 % | 48.5 % |
+
+At ff, 85 C, 1.9 V with R and C high, sequence 1 gave no figure: the
+low-range period there is about 0.75 us, so the 3 us stretch at code 15 held
+fewer than the four periods that the measurement needs for a settled
+reference. Sequences 2 and 3 there, the edges bench at the two new crossings
+(ss, 85 C, 1.9 V, R and C high, and ff, -40 C, 1.7 V, R and C low) and the
+short benches and trims at those two crossings were not run on the repaired
+circuit; signoff/pending lists them.
+
+**Trim without the double-counted MIM charge** (`make trim-mim`, finding
+R13, on commit 39ed695). Magic's extraction charges about 25 fF of metal4
+over metal3 inside each MIM unit, which the capm plate shields in silicon.
+The record takes 100 fF out of each ramp with a negative capacitor in a copy
+of the top cell and runs the trim search at ff_hot and at the two crossings
+with fast transistors and fast passives, one nominal sample each. The code
+is chosen at 27 C and 1.8 V, so all three corners trim to the same code.
+
+| Corner | Low range: code, frequency | High range: code, frequency |
+|---|---|---|
+| ff_hot (ff, 85 C, 1.9 V, R and C low) | 3, 1.964 MHz | 3, 15.49 MHz |
+| ff, 85 C, 1.7 V, R and C low | 3, 1.939 MHz | 3, 15.19 MHz |
+| ff, -40 C, 1.7 V, R and C low | 3, 1.986 MHz | 3, 15.98 MHz |
+
+With Magic's netlist the same corner trims to codes 4 to 8 (low) and 6 to 7
+(high) over the five samples of run J, so silicon would sit about three codes
+lower, still inside 0 to 31 but with only about three codes in hand for
+mismatch at the fast corner.
+
 **Codes 0, 16 and 31** (`make records`). The high-to-low current ratio and the
 master shift of DR1 at each corner.
 
