@@ -668,14 +668,16 @@ below stand in signoff/pending, which CI prints.
   after enable passed the loop's settling overshoot to the sinks (5.4 % fast
   at tt), so the bias settles through the filter from below, and the first
   valid edge comes about 2 us after en.
-* The trim codes with the metal4-over-metal3 charge that Magic adds inside
-  each MIM unit taken out (about 25 fF a unit) are recorded by `make
-  trim-mim`. Until that record is in the README, pending lists it.
 * The crossings ss at 85 C and 1.9 V with R and C high and ff at -40 C and
   1.7 V with R and C low are in benches/crossings.toml, and `make crossings`
-  runs the edges bench at every crossing, but these runs have not been made
-  on the repaired circuit. The records of section 4 of the README come from
-  the circuit before the repairs.
+  runs the edges bench at every crossing. On the repaired circuit the edges
+  bench has run at two of the five crossings (README, section 4), and the
+  other crossing runs have not been made.
+
+With the metal4-over-metal3 charge that Magic adds inside each MIM unit taken
+out (about 25 fF a unit), ff_hot and the crossings with fast transistors and
+fast passives trim to code 3 in both ranges (`make trim-mim`), inside the
+span but with about three codes in hand for mismatch.
 * CI simulates well over the 200 core-minutes that let it land from a 2-core
   machine; the README breaks its time down by bench.
 
