@@ -353,7 +353,9 @@ model/jujrc_model_tb.sv) checks the model's known answers, not logic.
 ```
 make          # netlists, layouts, then the oscillator at typical (build/osc_tt.png)
 make test     # pytest, then signoff run on every configuration in signoff/
-make crossings      # each block's shortest bench at the crossing corners
+make crossings      # each block's shortest bench and the edges bench at the crossing corners
+make trim-mim       # trim codes without the double-counted MIM charge
+make transitions    # edges bench sequence 2 at tt, plotted into doc/edges_tt.png
 make records        # current ratios and master shift at codes 0, 16 and 31
 make jitter-check   # seeded-noise transient against the low-range estimate
 make model-test     # known answers of the SystemVerilog model (also run by make test)
@@ -376,10 +378,10 @@ with their reasons, in `signoff/pending`, which CI prints.
 | `xschem/` | leaf schematics and symbols: jujrc_ota, jujrc_vtoi, jujrc_ramp, jujrc_comp, jujrc_latch |
 | `spice/jujrc.spice` | top cell |
 | `layout/` | Magic scripts of the drawn cells |
-| `benches/` | ngspice decks and Tcl command benches (the model bench is `model.tcl`); `*_post.py` turn waveforms into figures; `crossings.toml` holds the crossing corners |
+| `benches/` | ngspice decks and Tcl command benches (the model bench is `model.tcl`, the transitions bench `edges.sp`); `*_post.py` turn waveforms into figures; `crossings.toml` holds the crossing corners |
 | `model/` | SystemVerilog model, its command-line top and its self-checking bench |
 | `python/jujrc/` | jitter estimator, clock measurements and the model's parameter files and figures (product code, tested in `tests/`) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | plots of the typical run and of the layouts, records of the model |
+| `tools/` | plots of the typical run, the transitions and the layouts, records of the model, core-minutes of the run folders (ci_cost.py) |
 | `doc/` | datasheet, design review record, failure log, plots |
