@@ -380,7 +380,7 @@ with their reasons, in `signoff/pending`, which CI prints.
 | `layout/` | Magic scripts of the drawn cells |
 | `benches/` | ngspice decks and Tcl command benches (the model bench is `model.tcl`, the transitions bench `edges.sp`); `*_post.py` turn waveforms into figures; `crossings.toml` holds the crossing corners |
 | `model/` | SystemVerilog model, its command-line top and its self-checking bench |
-| `python/jujrc/` | jitter estimator, clock measurements and the model's parameter files and figures (product code, tested in `tests/`) |
+| `python/jujrc/` | jitter estimator, clock measurements, the edges measurement of the transitions and the model's parameter files and figures (product code, tested in `tests/`) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | pytest cases, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `tools/` | plots of the typical run, the transitions and the layouts, records of the model, core-minutes of the run folders (ci_cost.py) |
