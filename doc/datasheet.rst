@@ -194,11 +194,11 @@ and jujrc_ramp extracted from their layouts (capacitance only) and jujrc_ota,
 jujrc_vtoi and jujrc_latch as schematics with junction areas and wire
 estimates. Model figures come from the SystemVerilog model of section 7 with
 its parameters taken from those same extracted block benches. The runs are
-listed in the README: A is `signoff run signoff/jujrc.toml` on the circuit of
-commit 4f1050c, B the jitter benches, C and D the drawn cells'
-configurations, E the ramp record at ss_cold and ff_hot, F the CI run on a
-fresh clone of commit c191f21 (same circuit), G `make model-agreement`, H
-`make model-records` and R `make records`. Trimmed figures cover five
+listed in the README. J is the CI run on a fresh clone of commit 39ed695, on
+the circuit with the repairs of the transitions (section 5.3). The other runs
+were made on the circuit of commit 4f1050c, before those repairs, and are
+named only for figures that were not repeated: R is `make records`, G `make
+model-agreement` and H `make model-records`. Trimmed figures cover five
 fixed-seed mismatch samples at each corner.
 
 6.1 Frequency
@@ -248,14 +248,14 @@ every corner.
      - R
    * - Low range after trim
      - every corner, 5 samples
-     - 1.963 to 2.019 MHz
+     - 1.959 to 2.018 MHz
      - extracted
-     - A
+     - J
    * - High range after trim
      - every corner, 5 samples
-     - 15.47 to 16.68 MHz
+     - 15.45 to 16.42 MHz
      - extracted
-     - A
+     - J
 
 The trim is chosen at 27 C and 1.8 V, and the figure after trim is read at
 the corner's supply and temperature with the same code and mismatch draw.
@@ -277,14 +277,24 @@ code 16, clock load excluded.
      - Run
    * - Supply current, low range
      - tt / ss_cold / ff_hot
-     - 65.9 / 60.0 / 76.7 uA
+     - 113.3 / 103.7 / 129.8 uA
      - extracted
-     - F
+     - J
    * - Supply current, high range
      - tt / ss_cold / ff_hot
-     - 211.2 / 193.6 / 242.1 uA
+     - 210.0 / 189.9 / 242.9 uA
      - extracted
-     - A, F
+     - J
+   * - Supply current with en low
+     - tt / ss_cold / ff_hot
+     - 0.27 / 0.20 / 1.82 to 1.90 uA
+     - extracted
+     - J
+   * - vref current with en low
+     - tt / ss_cold / ff_hot
+     - 5.2e-05 to 5.6e-05 / 3.8e-05 to 4.2e-05 / 9.1e-05 to 9.4e-05 uA
+     - extracted
+     - J
 
 6.3 Start-up
 ------------
@@ -304,23 +314,26 @@ range) of the settled period.
      - Run
    * - First valid edge after en, low range
      - tt / ss_cold / ff_hot
-     - 1.79 / 1.54 / 1.12 us
+     - 2.07 / 2.36 / 2.23 us
      - extracted
-     - A
+     - J
    * - First valid edge after en, high range
      - tt / ss_cold / ff_hot
-     - 1.47 / 1.69 / 1.23 us
+     - 1.97 / 2.08 / 1.83 us
      - extracted
-     - A
+     - J
    * - Bias settled after a supply ramp
      - tt / ss_cold / ff_hot
-     - 0.72 / 0.98 / 0.53 us
+     - 0.33 / 0.44 / 0.24 us
      - extracted
-     - A
+     - J
 
-The high range settles with the reference filter's time constant of about
-0.7 us, so 2.5 us after en at tt the period is still 0.3 % short of its final
-value (R).
+The gate bias of the charging sources settles from below through the sink
+filter, with a time constant of about 0.4 us at ss_cold in the high range, so
+the first periods are slow and no period is fast (section 6.8). The supply
+current with en low is read 2.5 to 3 us after the disable, once the stall
+timer has run out. The low-range supply current includes about 42 uA that
+the high-range sinks pass into their dummy diode.
 
 6.4 Duty cycle
 --------------
@@ -338,14 +351,14 @@ The duty cycle is that of clk at the clock load.
      - Run
    * - Duty cycle, low range, after trim
      - every corner, 5 samples
-     - 49.39 to 50.80 %
+     - 49.66 to 50.61 %
      - extracted
-     - A
+     - J
    * - Duty cycle, high range, after trim
      - every corner, 5 samples
-     - 50.22 to 51.20 %
+     - 49.98 to 50.50 %
      - extracted
-     - A
+     - J
 
 6.5 Jitter
 ----------
@@ -366,14 +379,14 @@ credit for the noise reduction of the switched biasing.
      - Run
    * - Period jitter, low range
      - tt / ss_cold / ff_hot
-     - 263.2 / 232.1 / 303.7 ps rms
+     - 269.2 / 237.1 / 309.8 ps rms
      - extracted
-     - A, B
+     - J
    * - Period jitter, high range
      - tt / ss_cold / ff_hot
-     - 31.1 / 27.5 / 37.3 ps rms
+     - 33.6 / 30.3 / 40.0 ps rms
      - extracted
-     - B
+     - J
    * - Accumulated jitter over 10\ :sup:`4` / 10\ :sup:`6` periods, low range
      - tt, code 16
      - 30.2 / 211.8 ns rms
@@ -439,9 +452,9 @@ interpolation in 1/I between them.
      - H
    * - Trimmed codes, low / high range
      - every corner, 5 samples
-     - 4 to 27 / 4 to 27
+     - 4 to 27 / 6 to 26
      - extracted
-     - A
+     - J
 
 Every corner's target lies inside the code range in both ranges, with at
 least four codes in hand at each end for mismatch.
@@ -564,6 +577,59 @@ model_high make the same comparison at code 16 at ss_cold (-40 C, 1.7 V) and
 ff_hot (85 C, 1.9 V) in every CI run (section 7).
 
 .. image:: model_drift.png
+
+6.8 Transitions
+---------------
+
+The edges bench runs the whole oscillator at code 16 through three
+sequences: (1) en rises in the low range, trim steps 16 to 15 and back with
+the bits a few ns apart, range goes high while running and en falls inside a
+high pulse; (2) en rises in the high range, range goes low while running, en
+falls inside a low-range high pulse, range is set high while en is low and en
+rises again 200 ns after it fell; (3) the supply ramps from 0 V with en high
+in the high range, range goes low while running and en falls. Every clk
+period from en rising to the park is held against the settled period of the
+range on the pin at its end, and a period that spans a change against the
+faster setting. The table gives the range over the three sequences.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 26 10 10
+
+   * - Parameter
+     - Condition
+     - Figure
+     - Source
+     - Run
+   * - Fastest period above the settled one, low range (limit 5 %)
+     - tt / ss_cold / ff_hot
+     - 0.02 to 0.78 / 0.01 to 1.28 / 0.03 to 1.55 %
+     - extracted
+     - J
+   * - Fastest period above the settled one, high range (limit 8 %)
+     - tt / ss_cold / ff_hot
+     - 0.46 to 1.97 / 0.51 to 2.97 / 0.18 to 2.08 %
+     - extracted
+     - J
+   * - Shortest pulse, share of the settled period (limit 45 %)
+     - tt / ss_cold / ff_hot
+     - 48.9 to 49.7 / 48.4 to 49.6 / 48.9 to 49.7 %
+     - extracted
+     - J
+   * - en rising to the first clk edge
+     - tt / ss_cold / ff_hot
+     - 0.97 to 1.45 / 1.11 to 1.64 / 0.83 to 1.26 us
+     - extracted
+     - J
+   * - en falling to the clk park
+     - tt / ss_cold / ff_hot
+     - 16 to 138 / 21 to 189 / 11 to 89 ns
+     - extracted
+     - J
+
+The waveforms below show sequence 2 at tt (`make transitions`).
+
+.. image:: edges_tt.png
 
 7 Model
 =======
