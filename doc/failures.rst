@@ -342,7 +342,9 @@ output rises slowly, and the latch and reset path closed the ramp's reset
 before the output had finished its swing. The trips peaked at 0.43 to 1.9 V
 (scratch rerun of that deck), and a latch set from a 0.4 V trip could fall
 back. Fix: each trip reaches the latch through two inverters, so the latch
-always switches on a full-swing edge.
+always switches on a full-swing edge. In run J the same bench at ff_hot gave
+no half period shorter than 208 ns and a first valid edge 1.99 us after the
+supply, and the edges rows held at every corner.
 
 **Supply current with en low.** The supply current 0.8 to 1.0 us after the
 disable read 5.9 uA at tt and 13.6 uA at ff_hot (edges bench, every corner).
