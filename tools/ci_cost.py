@@ -22,12 +22,12 @@ def run_minutes(folder):
 def run_folders(root):
     """(group, bench, folder) of every folder that holds a simulator log;
     the group is the path above the bench, so fault copies count apart."""
-    seen = set()
-    for log in sorted(list(root.rglob("run.log")) + list(root.rglob("command.log"))):
-        run = log.parent
-        if run in seen:
+    folders = sorted({log.parent for log in list(root.rglob("run.log")) + list(root.rglob("command.log"))})
+    # a fault's folder holds a whole signoff run of its own, whose runs count apart
+    parents = {folder for folder in folders for other in folders if other != folder and folder in other.parents}
+    for run in folders:
+        if run in parents:
             continue
-        seen.add(run)
         bench = run.parent
         group = bench.parent.relative_to(root)
         yield str(group), bench.name, run

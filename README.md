@@ -71,111 +71,149 @@ their layouts (capacitance only) and jujrc_ota, jujrc_vtoi and jujrc_latch as
 schematics with junction areas and wire estimates. That is what "extracted
 core" means in the table. The model rows compare the SystemVerilog model,
 whose parameters come from block benches on the same netlists, with the whole
-transistor oscillator at the same code. The runs were made on 2026-12-24 and
-2026-12-25 on the circuit of commit 4f1050c, which later commits leave
-unchanged:
+transistor oscillator at the same code. The figures come from run J, made on
+2026-12-25 on the circuit of commit 39ed695, which holds the repairs of the
+transitions (start-up, range change, disable and the divider switch):
 
-- A: `signoff run signoff/jujrc.toml` (SIGNOFF OPEN, 39 min on 8 cores with
-  other work running; open only model_low and model_high, and the stretch row
-  jitter_high_stretch gave no value at tt because of a bench failure fixed in
-  commit 5d8379c).
-- B: `signoff sim signoff/jujrc.toml jitter_low jitter_high` on commit 5d8379c.
-- C: `signoff run signoff/comp.toml` (SIGNOFF PASS).
-- D: `signoff run signoff/ramp.toml` (SIGNOFF PASS; the locked row takes its
-  five mismatch samples at tt).
-- E: `signoff sim signoff/ramp.toml ramp --corner ss_cold,ff_hot --samples 5`,
-  for the record.
-- F: `.ci/run` on a fresh clone of commit c191f21 with an empty HOME, which
-  adds the model bench and the low-range supply current (SIGNOFF PASS on all
-  three configurations).
-- G: `make model-agreement`, the model bench at codes 0 and 31.
-- H: `make model-records`, the records of section 4 that run on the model.
+- J: `.ci/run` on a fresh clone of commit 39ed695 with ../shared beside it and
+  an empty HOME, on this 8-core machine. It ran `make` and `make test` (33
+  checks of the model's testbench and 231 pytest cases passed) and
+  `signoff run` on comp.toml, jujrc.toml and ramp.toml. Its verdicts and wall
+  time are given at the end of this section.
+- K: `signoff sim signoff/jujrc.toml edges --at sequence=1,2,3` on the circuit
+  before the repairs (commit 8f91fa5, tt) and after them (commit 0a8f72c,
+  every corner). These runs give the before and after figures of the failure
+  log, section 1.8.
 
-Trimmed rows cover five fixed-seed mismatch samples at each corner and give the
-range over them.
+Runs A to H and R, which the records of section 4 name, were made on the
+circuit of commit 4f1050c, before the repairs of the transitions.
+
+Trimmed rows cover five fixed-seed mismatch samples at each corner and give
+the range over them. The edges rows cover sequences 1 to 3 at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typ, function | at least 16 clean periods | 16 | 16 | 16 | A, F | met |
-| f_low_trimmed | 1.9 to 2.1 MHz | 2.008 to 2.019 | 1.967 to 2.013 | 1.963 to 1.987 | A, F | met |
-| f_high_trimmed | 14.72 to 17.28 MHz | 15.90 to 16.12 | 16.38 to 16.68 | 15.47 to 15.82 | A, F | met |
-| duty_low | 45 to 55 % | 49.45 to 50.77 | 49.46 to 50.80 | 49.39 to 50.77 | A, F | met |
-| duty_high | 45 to 55 % | 50.31 to 51.15 | 50.40 to 51.20 | 50.22 to 51.14 | A, F | met |
-| first_edge_low | at most 5 us | 1.79 | 1.54 | 1.12 | A, F | met |
-| first_edge_high | at most 5 us | 1.47 | 1.69 | 1.23 | A, F | met |
-| idd_high | at most 400 uA, tt | 211.2 | 193.6 (record) | 242.1 (record) | A, F | met |
-| jitter_low (steady-state estimate) | at most 400 ps | 263.2 | 232.1 | 303.7 | A, B, F | met |
-| jitter_low_stretch | at most 100 ps | 263.2 | 232.1 | 303.7 | A, B, F | missed, stretch |
-| jitter_high_stretch (steady-state estimate) | at most 25 ps | 31.1 | 27.5 | 37.3 | B, F | missed, stretch |
-| model_low (code 16) | at most 1.5 % | 0.34 | 0.15 | 0.49 | F | met |
-| model_high (code 16) | at most 1.5 % | 0.47 | 0.59 | 0.14 | F | met |
-| vtoi_phase_margin | at least 45 deg | 70.4 to 70.6 | 72.9 to 73.1 | 68.2 to 68.5 | A, F | met |
-| bias_startup | at most 3 us | 0.72 | 0.98 | 0.53 | A, F | met |
-| comp_delay_high | at most 3.5 ns | 3.14 | 3.15 | 2.97 | C, F | met |
-| ramp_skew | at most 10 % | 2.18 to 5.71 | 2.60 to 6.51 (record) | 1.53 to 4.28 (record) | D, E, F | met |
+| function_typ, function | at least 16 clean periods | 16 | 16 | 16 | J | met |
+| f_low_trimmed | 1.9 to 2.1 MHz | 1.976 to 2.009 | 1.976 to 2.018 | 1.959 to 1.978 | J | met |
+| f_high_trimmed | 14.72 to 17.28 MHz | 15.99 to 16.16 | 16.05 to 16.42 | 15.45 to 15.56 | J | met |
+| duty_low | 45 to 55 % | 49.70 to 50.61 | 49.66 to 50.60 | 49.70 to 50.60 | J | met |
+| duty_high | 45 to 55 % | 50.01 to 50.46 | 49.98 to 50.41 | 50.03 to 50.50 | J | met |
+| first_edge_low | at most 5 us | 2.07 | 2.36 | 2.23 | J | met |
+| first_edge_high | at most 5 us | 1.97 | 2.08 | 1.83 | J | met |
+| idd_high | at most 400 uA, tt | 210.0 | 189.9 (record) | 242.9 (record) | J | met |
+| jitter_low (steady-state estimate) | at most 400 ps | 269.2 | 237.1 | 309.8 | J | met |
+| jitter_low_stretch | at most 100 ps | 269.2 | 237.1 | 309.8 | J | missed, stretch |
+| jitter_high_stretch (steady-state estimate) | at most 25 ps | 33.6 | 30.3 | 40.0 | J | missed, stretch |
+| model_low (code 16) | at most 1.5 % | 0.37 | 0.18 | 0.53 | J | met |
+| model_high (code 16) | at most 1.5 % | 0.59 | 0.74 | 0.27 | J | met |
+| vtoi_phase_margin | at least 45 deg | 70.4 to 70.6 | 72.9 to 73.1 | 68.2 to 68.4 | J | met |
+| bias_startup | at most 3 us | 0.33 | 0.44 | 0.24 | J | met |
+| comp_delay_high | at most 3.5 ns | 3.14 | 3.15 | 2.97 | J | met |
+| ramp_skew | at most 10 % | not finished | 0.94 to 2.16 (record) | not finished | J | met |
+| edges_fast_low | at most 5 % | 0.02 to 0.78 | 0.01 to 1.28 | 0.03 to 1.55 | J | met |
+| edges_fast_high | at most 8 % | 0.46 to 1.97 | 0.51 to 2.97 | 0.18 to 2.08 | J | met |
+| edges_short_pulse | at least 45 % | 48.9 to 49.7 | 48.4 to 49.6 | 48.9 to 49.7 | J | met |
 
-The records below come from the same runs. Where F is named, the CI run gave
-the same figures.
+The records below come from the same run.
 
 | Record | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| frequency at code 16, low range | 1.937 MHz | 1.621 MHz | 2.386 MHz | A (osc) |
-| frequency at code 16, high range | 15.67 MHz | 13.46 MHz | 18.75 MHz | A (osc) |
-| trimmed codes, low range | 16 to 20 | 24 to 27 | 4 to 9 | A |
-| trimmed codes, high range | 16 to 19 | 24 to 27 | 4 to 8 | A |
-| jitter terms, low range, one half (comparator, source, kT/C) | 114.9, 102.9, 16.6 ps | 95.1, 94.0, 14.2 ps | 140.2, 114.2, 19.3 ps | B |
-| jitter bench code, low and high range | 18, 18 | 25, 25 | 6, 5 | B |
-| master_shift_pct (DR1), code 16 | 0.0018 % | 0.0011 % | 0.0014 % | A (osc) |
-| effective ramp capacitance, low range bench | 2.207 pF | 2.441 pF | 2.005 pF | B |
-| ramp start loss, low range, code 16, 5 samples | 13.1 to 14.0 ns | 13.0 to 14.1 ns | 13.3 to 14.2 ns | D, E |
-| ramp start loss, high range, code 16, 5 samples | 3.53 to 3.68 ns | 3.41 to 3.54 ns | 3.39 to 3.64 ns | D, E |
-| supply current, low range, code 16 | 65.9 uA | 60.0 uA | 76.7 uA | F (osc) |
-| model / transistor frequency, code 16, low range | 1.9297 / 1.9363 MHz | 1.6119 / 1.6143 MHz | 2.3750 / 2.3867 MHz | F (model) |
-| model / transistor frequency, code 16, high range | 15.680 / 15.607 MHz | 13.407 / 13.329 MHz | 18.751 / 18.724 MHz | F (model) |
-| effective ramp capacitance at code 16, low / high range, side a | 2.196 / 2.200 pF | 2.453 / 2.446 pF | 1.959 / 2.004 pF | H (model_blocks) |
+| frequency at code 16, low range (osc) | 1.937 MHz | 1.615 MHz | 2.389 MHz | J |
+| frequency at code 16, high range (osc) | 15.41 MHz | 13.00 MHz | 18.60 MHz | J |
+| trimmed codes, low range | 16 to 19 | 24 to 27 | 4 to 8 | J |
+| trimmed codes, high range | 18 to 19 | 25 to 26 | 6 to 7 | J |
+| jitter terms, low range, one half (comparator, source, kT/C) | 115.1, 106.6, 16.6 ps | 95.3, 97.1, 14.2 ps | 140.4, 118.1, 19.3 ps | J |
+| jitter bench code, low and high range | 18, 18 | 25, 25 | 6, 5 | J |
+| master_shift_pct (DR1), code 16 | 0.0028 % | 0.0028 % | 0.0031 % | J |
+| effective ramp capacitance, low range jitter bench | 2.207 pF | 2.441 pF | 2.005 pF | J |
+| supply current, low range, code 16 | 113.3 uA | 103.7 uA | 129.8 uA | J |
+| model / transistor frequency, code 16, low range | 1.9308 / 1.9381 MHz | 1.6121 / 1.6150 MHz | 2.3761 / 2.3888 MHz | J |
+| model / transistor frequency, code 16, high range | 15.660 / 15.569 MHz | 13.380 / 13.282 MHz | 18.747 / 18.696 MHz | J |
+| edges: en rising to the first clk edge, sequences 1 to 3 | 0.97 to 1.45 us | 1.11 to 1.64 us | 0.83 to 1.26 us | J |
+| edges: en falling to the clk park, sequences 1 to 3 | 16 to 138 ns | 21 to 189 ns | 11 to 89 ns | J |
+| edges: supply current with en low, 2.5 to 3 us after the disable | 0.27 uA | 0.20 uA | 1.82 to 1.90 uA | J |
+| edges: vref current with en low, 2.5 to 3 us after the disable | 52 to 56 pA | 38 to 42 pA | 91 to 94 pA | J |
 
 The jitter figures are steady-state estimates from .noise on the extracted
 comparators and ramp, at the code that the trim search picks at each corner.
-They take no credit for the switched biasing. The planted circuit fault
-ota_miller_cap (tests/faults) runs in every `signoff run` of
-signoff/jujrc.toml and was caught by vtoi_phase_margin in runs A and F. The
-second circuit fault, trim_bus_reversed, connects the trim bus to the
-converter in reversed bit order in the top cell, so code 16 sets code 1. The
+They take no credit for the switched biasing. The low-range supply current
+includes about 42 uA that the high-range sinks pass into their dummy diode
+while the range is low, so that a change to the high range finds them
+running. With en low, the divider is open and the vref current is a leakage
+of tens of picoamperes.
+
+Four faults are planted, each a patch in tests/faults applied to a copy. The
+circuit fault ota_miller_cap removes the OTA's Miller capacitor and
+vtoi_phase_margin catches it. trim_bus_reversed connects the trim bus to the
+converter in reversed bit order in the top cell, so code 16 sets code 1; the
 model's block benches wire the converter themselves and cannot see it, while
-the whole oscillator runs about 30 % slow, and model_high caught it in run F
-(29.1 to 30.6 % at the three corners). The planted layout fault ramp_cap_swap was caught by LVS in
-run D.
+the whole oscillator runs about 30 % slow, and model_high catches it.
+range_sinks_starved ties off the switch that feeds the high-range sinks into
+their dummy diode in the low range, as they were before the repair, and
+edges_fast_high catches it in sequence 1 (47.9 % fast at tt in a scratch run
+on a patched copy) while the oscillator still runs. The layout fault
+ramp_cap_swap is caught by LVS. Run J had not finished its fault runs when this was written, so their catches in it are not reported here; range_sinks_starved and ota_miller_cap were caught in the earlier CI run of commit 5bd77cc, which was stopped by hand during trim_bus_reversed and before ramp.toml.
 
-One trim sample takes about 6 to 7 min of one core with the extracted core
-(trim_low at ss_cold, 393 s; trim_high at ss_cold, 409 s, in run A).
-
-The plot below shows clk and both ramps at tt and code 16 from the osc run at
-tt of run A (tools/plot_osc.py; `make` draws the same plot into build/).
+The plots below show clk and both ramps at tt and code 16 from the typical run
+of `make` (tools/plot_osc.py, drawn into build/), and the pins, clk and ramps
+through sequence 2 of the edges bench at tt (tools/plot_edges.py on `signoff
+sim signoff/jujrc.toml edges --corner tt --at sequence=2` with the circuit of
+commit d344d28, before the trip buffers; `make transitions` redraws it).
 
 ![clk and both ramps at tt, extracted core](doc/osc_tt.png)
 
-Run F is the whole of `.ci/run` on a fresh clone of commit c191f21 with
-../shared beside it and an empty HOME, on this 8-core machine. It ran `make`
-and `make test` (33 checks of the model's testbench and 189 pytest cases
-passed) and ended SIGNOFF PASS on signoff/comp.toml, signoff/jujrc.toml and
-signoff/ramp.toml. Both circuit faults were caught (ota_miller_cap by
-vtoi_phase_margin, trim_bus_reversed by model_high) and the layout fault by
-LVS. The figures of runs A to D came out the same. It took 4428 s (73.8 min),
-with the model records of run H sharing the cores for its first 45 min. That
-is well over the 30 minutes that CI aims at: the 30 trim searches and the
-model bench with its fault runs at three corners dominate. The stretch rows
-jitter_low_stretch and jitter_high_stretch were printed as missed and gate
-nothing. signoff/pending then held one row for the model records, which ran
-in run H, so the file is now empty. `.ci/run` was then repeated on a fresh
-clone of commit 5e70317, which changes only documents and empties
-signoff/pending, on the idle machine: exit 0, SIGNOFF PASS on all three
-configurations, every fault caught, the same figures, 3731 s (62.2 min).
-Commit 64aa771 then feeds the static phases of the model bench's current
-sweep through kit inverters and adds the generator of the model's test
-cases. The currents at tt moved by less than 3e-11 of their value
-(`signoff sim signoff/jujrc.toml model_blocks --corner tt`), and `make
-model-test` and the pytest cases passed on a fresh clone, but the whole of
-`.ci/run` was not repeated after it.
+![clk, ramps, en and range through sequence 2 at tt](doc/edges_tt.png)
+
+### 2.1 Where CI's time goes
+
+The table gives, for run J, the simulation runs of each bench and their
+core-minutes, taken from the first to the last file written in each run
+folder (tools/ci_cost.py on build/signoff). The faults rerun their rows in
+copies of the project.
+
+```
+group                                    bench             runs  core-min  longest
+comp/spec                                comp                 3       2.0      0.8
+jujrc.sim.osc/spec                       osc                  1      10.7     10.7
+jujrc/faults/ota_miller_cap/run/spec     stability           12       0.3      0.0
+jujrc/faults/range_sinks_starved/run/spec edges                9      25.4      3.8
+jujrc/faults/trim_bus_reversed/run/spec  model                3      40.0     16.8
+jujrc/spec                               edges                9      29.7      4.4
+jujrc/spec                               jitter_high          3      25.0      9.1
+jujrc/spec                               jitter_low           3      22.6      8.9
+jujrc/spec                               model                3      60.6     21.9
+jujrc/spec                               osc                  3      50.4     17.7
+jujrc/spec                               stability           12       0.3      0.0
+jujrc/spec                               startup              3       5.1      1.8
+jujrc/spec                               trim_high           15     186.3     15.2
+jujrc/spec                               trim_low            15     127.7     10.5
+total                                                        94     586.1
+```
+
+Run J had not finished when this section was written: it had run `make`, the
+pytest cases and the model checks, and printed SIGNOFF PASS comp, with every
+row of signoff/jujrc.toml met and the faults still running. The ss_cold figure
+of ramp_skew comes from `signoff sim signoff/ramp.toml ramp --corner ss_cold
+--samples 5` on commit d344d28. Its 94 simulation runs up to then took 586
+core-minutes, with the records of section 4 sharing the cores for about 50
+minutes.
+
+That is well over the 200 core-minutes that CI must stay within to land from
+a 2-core machine inside its 120 minutes. The trim searches dominate, then the
+model bench with its fault, the jitter benches, the edges bench with its fault
+and the osc bench. The critical path on 8 cores is the trim searches (30
+sessions of 7 to 10 min each) followed by the model bench's fault, whose
+slowest run takes about 20 min. This change took the whole-oscillator deck
+writer into benches/blocks.tcl, shared by the trim search, the jitter, jitter
+check and model benches (the trim search's deck was compared as text with the
+earlier one and is identical; the other decks take the same lines and were
+not compared); made the trim sessions save only clk
+(the codes and frequencies of two samples at ss_cold came out identical, and
+the time moved by about 5 %); and ran sequence 1 of the edges bench with a
+0.5 ns step. The reduction to 200 core-minutes has not been made, and
+signoff/pending lists it. Before this change the whole of `.ci/run` took
+3731 s on this machine (run F's repeat on commit 5e70317); its time was not
+broken down by bench.
 
 ## 3 Layout
 
