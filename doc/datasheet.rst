@@ -710,7 +710,7 @@ drawn.
 .. image:: jujrc_ramp.png
 
 The waveforms below show clk and both ramps at tt and code 16 (extracted,
-run A).
+the typical run of `make` in run J).
 
 .. image:: osc_tt.png
 
