@@ -109,7 +109,7 @@ the range over them. The edges rows cover sequences 1 to 3 at each corner.
 | vtoi_phase_margin | at least 45 deg | 70.4 to 70.6 | 72.9 to 73.1 | 68.2 to 68.4 | J | met |
 | bias_startup | at most 3 us | 0.33 | 0.44 | 0.24 | J | met |
 | comp_delay_high | at most 3.5 ns | 3.14 | 3.15 | 2.97 | J | met |
-| ramp_skew | at most 10 % | not finished | 0.94 to 2.16 (record) | not finished | J | met |
+| ramp_skew | at most 10 % | 0.89 to 1.84 | 0.93 to 2.18 | 0.80 to 1.71 | J | met |
 | edges_fast_low | at most 5 % | 0.02 to 0.78 | 0.01 to 1.28 | 0.03 to 1.55 | J | met |
 | edges_fast_high | at most 8 % | 0.46 to 1.97 | 0.51 to 2.97 | 0.18 to 2.08 | J | met |
 | edges_short_pulse | at least 45 % | 48.9 to 49.7 | 48.4 to 49.6 | 48.9 to 49.7 | J | met |
@@ -152,7 +152,7 @@ range_sinks_starved ties off the switch that feeds the high-range sinks into
 their dummy diode in the low range, as they were before the repair, and
 edges_fast_high catches it in sequence 1 (47.9 % fast at tt in a scratch run
 on a patched copy) while the oscillator still runs. The layout fault
-ramp_cap_swap is caught by LVS. Run J had not finished its fault runs when this was written, so their catches in it are not reported here; range_sinks_starved and ota_miller_cap were caught in the earlier CI run of commit 5bd77cc, which was stopped by hand during trim_bus_reversed and before ramp.toml.
+ramp_cap_swap is caught by LVS. Run J ran all four: the faults checks read PASS 3 of 3 items passed, 1719 s; PASS 1 of 1 items passed, 4 s (the jujrc line covers ota_miller_cap, trim_bus_reversed and range_sinks_starved, the ramp line ramp_cap_swap).
 
 The plots below show clk and both ramps at tt and code 16 from the typical run
 of `make` (tools/plot_osc.py, drawn into build/), and the pins, clk and ramps
@@ -177,7 +177,7 @@ comp/spec                                comp                 3       2.0      0
 jujrc.sim.osc/spec                       osc                  1      10.7     10.7
 jujrc/faults/ota_miller_cap/run/spec     stability           12       0.3      0.0
 jujrc/faults/range_sinks_starved/run/spec edges                9      25.4      3.8
-jujrc/faults/trim_bus_reversed/run/spec  model                3      40.0     16.8
+jujrc/faults/trim_bus_reversed/run/spec  model                3      45.4     16.8
 jujrc/spec                               edges                9      29.7      4.4
 jujrc/spec                               jitter_high          3      25.0      9.1
 jujrc/spec                               jitter_low           3      22.6      8.9
@@ -187,16 +187,17 @@ jujrc/spec                               stability           12       0.3      0
 jujrc/spec                               startup              3       5.1      1.8
 jujrc/spec                               trim_high           15     186.3     15.2
 jujrc/spec                               trim_low            15     127.7     10.5
-total                                                        94     586.1
+ramp                                     faults               1       0.1      0.1
+ramp/spec                                ramp                15      59.2      4.5
+total                                                       110     650.8
 ```
 
-Run J had not finished when this section was written: it had run `make`, the
-pytest cases and the model checks, and printed SIGNOFF PASS comp, with every
-row of signoff/jujrc.toml met and the faults still running. The ss_cold figure
-of ramp_skew comes from `signoff sim signoff/ramp.toml ramp --corner ss_cold
---samples 5` on commit d344d28. Its 94 simulation runs up to then took 586
-core-minutes, with the records of section 4 sharing the cores for about 50
-minutes.
+Run J ended with SIGNOFF PASS comp, SIGNOFF PASS jujrc, SIGNOFF PASS ramp,
+exit 0, and printed signoff/pending. It took 7222 s (120.4 min) of wall time
+on 8 cores, and its 110 simulation runs took 651 core-minutes. The records of
+section 4 (make trim-mim and the edges bench at the crossings) shared the
+cores with it for about 50 of those minutes, so both figures are somewhat
+high.
 
 That is well over the 200 core-minutes that CI must stay within to land from
 a 2-core machine inside its 120 minutes. The trim searches dominate, then the
