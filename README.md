@@ -197,7 +197,10 @@ exit 0, and printed signoff/pending. It took 7222 s (120.4 min) of wall time
 on 8 cores, and its 110 simulation runs took 651 core-minutes. The records of
 section 4 (make trim-mim and the edges bench at the crossings) shared the
 cores with it for about 50 of those minutes, so both figures are somewhat
-high.
+high. An earlier rehearsal of .ci/run on commit 5bd77cc, on a nearly idle machine,
+finished its spec stage in 52 min, where run J took 71 min, so an idle run of
+this commit is expected to take about 100 min on 8 cores, close to CI's limit
+of 120 min.
 
 That is well over the 200 core-minutes that CI must stay within to land from
 a 2-core machine inside its 120 minutes. The trim searches dominate, then the
