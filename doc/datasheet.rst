@@ -175,8 +175,9 @@ limit allows.
 
 When en falls, the latch keeps the core enabled (its output core_en) until
 it is back in phase A, so the running high pulse completes and clk is then
-parked low. A timer of about 1.5 us ends the wait if a ramp has stalled, for
-example with the reference lost. The range pin reaches the cells through a
+parked low. A timer, sized by hand for about 1.5 us, ends the wait if a ramp
+has stalled, for example with the reference lost. No stalled ramp has been
+simulated yet, so that time is an estimate. The range pin reaches the cells through a
 latch that is transparent while en is high, so range may change while
 running, and a change made while en is low takes effect at the next enable.
 In the low range the high-range sinks feed a dummy diode, so a change to the

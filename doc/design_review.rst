@@ -318,8 +318,9 @@ repair (failure log, section 1.8).
      - Minor
      - The latch makes core_en, which stays high after en falls until the
        latch is back in phase A, and the OTA, converter and comparators run
-       from it, so the last high pulse is whole. A timer of about 1.5 us ends
-       a pulse whose ramp has stalled. A latch on range, transparent while en
+       from it, so the last high pulse is whole. A timer, sized by hand for about
+       1.5 us, ends a pulse whose ramp has stalled; no stalled ramp has been
+       simulated, so that time is not measured. A latch on range, transparent while en
        is high, holds the range while en is low, so a change then never
        reaches the last pulse.
      - edges_short_pulse in sequences 1 and 2; the time from en falling to
