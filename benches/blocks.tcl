@@ -112,7 +112,10 @@ proc figure {log name} {
 # Comparator noise at its trip point
 # ------------------------------------------------------------------------------
 
-# writes comparator_noise.txt and prints trip_level
+# The trip point is found by bisection on single operating points. Every
+# point needs gmin stepping at the cold and hot corners, so 24 halvings of the
+# 0.2 V span cost far less than a fine sweep, and the last bracket of 12 nV is
+# interpolated. Writes comparator_noise.txt and prints trip_level.
 proc comparator_noise_deck {} {
     global vdd
     set half [expr {$vdd / 2.0}]
@@ -128,22 +131,51 @@ xcomp    vdd_dut 0 en vbp range vref ramp trip jujrc_comp
 ctrip    trip 0 15f
 .control
 set num_threads=1
-* Each sweep point needs gmin stepping at the cold and hot corners, so the
-* trip point is found in three short sweeps rather than one fine one.
-dc vramp 0.5 0.7 2m
-meas dc coarse when v(trip)=$half cross=1
-let low = coarse - 2m
-let high = coarse + 2m
-dc vramp \$&low \$&high 40u
-meas dc middle when v(trip)=$half cross=1
-let low = middle - 40u
-let high = middle + 40u
-dc vramp \$&low \$&high 0.5u
-meas dc fine when v(trip)=$half cross=1
+
+* Vectors made before the first analysis stay in the constants plot, where
+* every later operating point still finds them.
+let low = 0.5
+let high = 0.7
+let middle = 0
+let trip_low = 0
+let trip_high = 0
+let fine = 0
+
+* bracket ends, which must lie on either side of the trip point
+alter vramp dc=\$&low
+op
+let trip_low = v(trip)
+alter vramp dc=\$&high
+op
+let trip_high = v(trip)
+if trip_low ge $half
+  echo error: comparator output high at the low end of the bracket
+end
+if trip_high le $half
+  echo error: comparator output low at the high end of the bracket
+end
+
+* halving
+repeat 24
+  let middle = (low + high) / 2
+  alter vramp dc=\$&middle
+  op
+  if v(trip) ge $half
+    let high = middle
+    let trip_high = v(trip)
+  else
+    let low = middle
+    let trip_low = v(trip)
+  end
+end
+
+* noise at the interpolated trip point
+let fine = low + (high - low) * ($half - trip_low) / (trip_high - trip_low)
 alter vramp dc=\$&fine
 op
 let trip_level = v(trip)
 print trip_level
+print fine
 noise v(trip) vramp dec 20 10 10g
 setplot previous
 wrdata comparator_noise.txt inoise_spectrum
