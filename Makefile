@@ -94,11 +94,19 @@ trim-mim: netlists layout
 	    --at mim_shield_ff=100 -j $(SIM_JOBS) --out build/records/trim_mim_crossings \
 	    | tee build/records/trim_mim_crossings.txt
 
-# current ratios and master shift at codes 0, 16 and 31, every corner
+# current ratios, master shift and frequencies at codes 0, 16 and 31, every
+# corner
 records: netlists layout
 	@mkdir -p build/records
-	signoff sim signoff/jujrc.toml ratio osc --at code=0,16,31 \
+	signoff sim signoff/jujrc.toml ratio master osc --at code=0,16,31 \
 	    --out build/records/codes | tee build/records/codes.txt
+
+# edges bench sequence 2 at tt, plotted for the datasheet
+transitions: netlists layout
+	@mkdir -p build/records
+	signoff sim signoff/jujrc.toml edges --corner tt --at sequence=2 \
+	    --out build/records/transitions | tee build/records/transitions.txt
+	$(PYTHON) tools/plot_edges.py build/records/transitions/spec/edges/tt_sequence_2.0 doc/edges_tt.png
 
 # model against the transistors at codes 0 and 31, every corner
 model-agreement: netlists layout model-test

@@ -4,7 +4,7 @@ jujrc clk edges through enable, trim and range changes, disable and power-up
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/jujrc.spice
-.options klu
+.options klu reltol=1e-4
 .param sequence=1
 .param code=16
 
@@ -17,9 +17,10 @@ jujrc clk edges through enable, trim and range changes, disable and power-up
 .csparam half = {vdd / 2}
 .csparam full = {vdd}
 
-* Sequence 1 runs mostly in the low range, so it takes a 0.5 ns step. Against
-* 0.25 ns that moved its figures by under 0.3 % at every corner.
-.csparam step = {sequence == 1 ? 0.5n : 0.25n}
+* One step limit holds for the whole transient, so both ranges take the
+* 1 ns that the high range needs. At 2 ns an odd high-range period at ff_hot
+* came out 4 % short.
+.csparam step = 1n
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -71,8 +72,18 @@ save v(clk) v(en) v(range) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd_du
 
 * Each event is made at a stop of one transient: the pin sources are altered
 * there and the run resumed. A disable waits for a clk rising edge and falls
-* about halfway through that high pulse.
-* One step limit holds for the whole transient.
+* about halfway through that high pulse. The trim and range changes of
+* sequence 1 come about 50 ns before a clk rising edge, foreseen from the
+* period before it, so that the next whole period runs through the change.
+*
+* Every setting whose settled period the measurement takes is held long
+* enough to settle. In the low range it is held for a count of clk rising
+* edges, so its stretch holds five or six whole periods at every corner,
+* however slow. The high range is held for a time instead, 3.9 us after en
+* or 1.8 us after a change from the low range, because its bias settles with
+* a time constant of about 0.43 us.
+let held_rises = 6
+let t_last = 0
 
 if seq = 1
   * en rises, low range; trim 16 to 15 and back; range to high; en falls
@@ -80,39 +91,82 @@ if seq = 1
   tran 0.1n 40u 0 $&step
   delete all
   alter ven_n dc=0
-  stop when time > 5u
+
+  * trim 16 to 15 through codes 0 and 3
+  repeat $&held_rises
+    stop when v(clk) < $&half
+    resume
+    delete all
+    stop when v(clk) > $&half
+    resume
+    delete all
+    let t_prev = t_last
+    let t_last = time[length(time) - 1]
+  end
+  let t_next = 2 * t_last - t_prev - 50n
+  stop when time > $&t_next
   resume
   delete all
   alter vtrim4_n dc=$&full
-  stop when time > 5.003u
+  let t_next = t_next + 3n
+  stop when time > $&t_next
   resume
   delete all
   alter vtrim0_n dc=0
   alter vtrim1_n dc=0
-  stop when time > 5.006u
+  let t_next = t_next + 3n
+  stop when time > $&t_next
   resume
   delete all
   alter vtrim2_n dc=0
   alter vtrim3_n dc=0
-  stop when time > 8u
+
+  * back to 16 through codes 3 and 0
+  repeat $&held_rises
+    stop when v(clk) < $&half
+    resume
+    delete all
+    stop when v(clk) > $&half
+    resume
+    delete all
+    let t_prev = t_last
+    let t_last = time[length(time) - 1]
+  end
+  let t_next = 2 * t_last - t_prev - 50n
+  stop when time > $&t_next
   resume
   delete all
   alter vtrim3_n dc=$&full
   alter vtrim2_n dc=$&full
-  stop when time > 8.003u
+  let t_next = t_next + 3n
+  stop when time > $&t_next
   resume
   delete all
   alter vtrim1_n dc=$&full
   alter vtrim0_n dc=$&full
-  stop when time > 8.006u
+  let t_next = t_next + 3n
+  stop when time > $&t_next
   resume
   delete all
   alter vtrim4_n dc=0
-  stop when time > 9.5u
+
+  * range to high
+  repeat $&held_rises
+    stop when v(clk) < $&half
+    resume
+    delete all
+    stop when v(clk) > $&half
+    resume
+    delete all
+    let t_prev = t_last
+    let t_last = time[length(time) - 1]
+  end
+  let t_next = 2 * t_last - t_prev - 50n
+  stop when time > $&t_next
   resume
   delete all
   alter vrange_n dc=0
-  let t_off = 12u
+  let t_off = t_next + 1.8u
   let pulse = 15n
 end
 
@@ -123,22 +177,35 @@ if seq = 2
   tran 0.1n 40u 0 $&step
   delete all
   alter ven_n dc=0
-  stop when time > 3u
+  stop when time > 4.2u
   resume
   delete all
   alter vrange_n dc=$&full
-  let t_off = 6.5u
   let pulse = 120n
 end
 
 if seq = 3
   * supply ramps with en high, high range; range to low; en falls
-  stop when time > 3.5u
+  stop when time > 4.5u
   tran 0.1n 40u 0 $&step
   delete all
   alter vrange_n dc=$&full
-  let t_off = 7u
   let pulse = 120n
+end
+
+* The low range settles over about four periods after a change from the
+* high range, so sequences 2 and 3 hold it for one rising edge more, the
+* last of them in the wait for the disable below.
+if seq > 1
+  repeat $&held_rises
+    stop when v(clk) < $&half
+    resume
+    delete all
+    stop when v(clk) > $&half
+    resume
+    delete all
+  end
+  let t_off = time[length(time) - 1]
 end
 
 * disable inside a high pulse: wait for clk low, then for its rising edge
@@ -170,7 +237,7 @@ if seq = 2
   resume
   delete all
   alter ven_n dc=0
-  let t_off = t_again + 2.5u
+  let t_off = t_again + 2u
   stop when time > $&t_off
   resume
   delete all

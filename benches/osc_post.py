@@ -11,8 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"
 
 from jujrc import clock  # noqa: E402
 
-NAMES = ["clk", "en", "idd", "master", "ramp_a", "ramp_b"]
-NAMES_HIGH = NAMES + ["master_static"]
+NAMES = ["clk", "en", "idd", "ramp_a", "ramp_b"]
 TOLERANCE = {"low": 0.05, "high": 0.08}
 IDD_PERIODS = 16
 
@@ -24,8 +23,7 @@ def main():
     figures = {}
     counts = []
     for name in ("low", "high"):
-        names = NAMES_HIGH if name == "high" else NAMES
-        time, columns = clock.read_waveform(str(run / f"osc_{name}.txt"), names)
+        time, columns = clock.read_waveform(str(run / f"osc_{name}.txt"), NAMES)
         enables = clock.crossings(time, columns["en"], 0.5 * supply, True)
         if len(enables) != 1:
             raise clock.ClockError(f"{name} range: en rises {len(enables)} times")
@@ -42,10 +40,6 @@ def main():
         figures[f"first_valid_{name}_us"] = delay * 1e6
         idd = [-i for i in columns["idd"]]
         figures[f"idd_{name}_ua"] = 1e6 * clock.mean_over_periods(time, idd, rises, IDD_PERIODS)
-        if name == "high":
-            moving = clock.mean_over_periods(time, columns["master"], rises, IDD_PERIODS)
-            static = clock.mean_over_periods(time, columns["master_static"], rises, IDD_PERIODS)
-            figures["master_shift_pct"] = 100.0 * (moving / static - 1.0)
     figures["clean_periods"] = clock.lowest(counts)
 
     for name, value in figures.items():

@@ -7,7 +7,7 @@ jujrc ramps A and B driven by the latch, both ranges
 .include $ROOT/build/netlist/jujrc_ota.spice
 .include $ROOT/build/netlist/jujrc_vtoi.spice
 .include $ROOT/build/netlist/jujrc_latch.spice
-.options klu
+.options klu reltol=1e-4
 .csparam supply = vdd
 
 * ------------------------------------------------------------------------------
@@ -48,8 +48,10 @@ let half = supply / 2
 
 * The bias settles from below through the sink filter, so each range is
 * measured only once its periods have settled at ss_cold: low range from 5 us,
-* high range from 3.5 us after the start of its run.
-tran 0.1n 7u 0 0.25n
+* high range from 3.5 us after the start of its run. Each run stops a little
+* more than one period and one charge time of the slowest corner after that.
+* With reltol 1e-4 the low range takes a 2 ns step and the high range 1 ns.
+tran 0.1n 6.4u 0 2n
 let from = 5u
 * ------------------------------------------------------------------------------
 * Charge time from reset release to the reference, and start loss
@@ -74,7 +76,7 @@ print skew_low_pct start_loss_low_ns charge_low_ns
 
 * high range
 alter vrange_n dc=0
-tran 0.05n 4.5u 0 0.1n
+tran 0.05n 3.8u 0 1n
 let from = 3.5u
 meas tran vx find v(vref) at=$&from
 meas tran release_a when v(xdut.rst_a)=$&half fall=1 td=$&from

@@ -5,6 +5,10 @@ jujrc start-up under a supply ramp with en tied high
 
 .include $ROOT/spice/jujrc.spice
 
+* The default tolerances with a 2 ns step cut a 10 ns clk pulse into the
+* start-up at ss_cold, so the step is taken with reltol 1e-4.
+.options klu reltol=1e-4
+
 * ------------------------------------------------------------------------------
 * Supply ramp, 0 to vdd in 1 us from 0.5 us
 * ------------------------------------------------------------------------------
@@ -37,7 +41,7 @@ cwire    clk 0 100f
 set num_threads=1
 set wr_singlescale
 save v(vdd) v(clk) v(xdut.fb)
-tran 0.2n 14u 0 1n uic
+tran 0.2n 14u 0 2n uic
 wrdata startup.txt v(vdd) v(clk) v(xdut.fb)
 .endc
 .end

@@ -13,7 +13,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 from jujrc import clock  # noqa: E402
 
-NAMES = ["clk", "en", "idd", "master", "ramp_a", "ramp_b"]
+NAMES = ["clk", "en", "idd", "ramp_a", "ramp_b"]
+
+# the last 1.5 us of the low range and the last 0.19 us of the high range
+WINDOWS = [("low range", "low", 1.5e-6), ("high range", "high", 0.19e-6)]
 
 
 def window(time, columns, start, length):
@@ -23,11 +26,9 @@ def window(time, columns, start, length):
 
 def main(run, target):
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100)
-    for axis, (title, name, start, length) in zip(axes, (("low range", "low", 10.0e-6, 1.5e-6),
-                                                           ("high range", "high", 3.8e-6, 0.19e-6))):
-        names = NAMES + ["master_static"] if name == "high" else NAMES
-        time, columns = clock.read_waveform(f"{run}/osc_{name}.txt", names)
-        t, c = window(time, columns, start, length)
+    for axis, (title, name, length) in zip(axes, WINDOWS):
+        time, columns = clock.read_waveform(f"{run}/osc_{name}.txt", NAMES)
+        t, c = window(time, columns, time[-1] - length, length)
         axis.plot(t, c["clk"], label="clk", linewidth=1)
         axis.plot(t, c["ramp_a"], label="ramp_a", linewidth=1)
         axis.plot(t, c["ramp_b"], label="ramp_b", linewidth=1)
