@@ -376,6 +376,27 @@ def test_en_low_stretch_is_not_a_period():
     assert figures["periods"] == 2 * (22 + 21)
 
 
+def withdrawn_disable(low_time):
+    """The clean sequence with en low for low_time from 10 ns into the sixth
+    last high pulse, a high-range pulse of 31.25 ns."""
+    part = stretch(clean_runs())
+    pulse = part["clk"][-12]
+    part["en"] = [part["en"][0], pulse + 10e-9, pulse + 10e-9 + low_time, part["en"][1]]
+    return part
+
+
+def test_disable_withdrawn_inside_the_pulse_joins_the_windows():
+    figures = measure(withdrawn_disable(10e-9))
+    assert figures["fast_high_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["short_pulse_pct"] == pytest.approx(50.0, abs=0.01)
+    assert figures["periods"] == 2 * (36 - 1)
+
+
+def test_clock_running_through_an_en_low_longer_than_a_period_fails():
+    with pytest.raises(clock.ClockError, match="not parked"):
+        measure(withdrawn_disable(70e-9))
+
+
 # ------------------------------------------------------------------------------
 # Undecided records
 # ------------------------------------------------------------------------------

@@ -169,6 +169,28 @@ def park_after(time, clk, fall, limit, rises, falls, supply):
     return park
 
 
+def running_windows(time, clk, stretches, rises, supply):
+    """en-high stretches, joined where en rises again before clk has parked.
+
+    A parked clk is low. When clk is still high at the next en rise and the
+    en-low time is shorter than the last period before the en fall, the
+    disable was withdrawn inside the running pulse, so the clock runs on and
+    the two stretches are one window. Any other clk high at an en rise is
+    left to the park check, which fails it.
+    """
+    windows = [list(stretches[0])]
+    for rise, fall in stretches[1:]:
+        start, low_from = windows[-1]
+        before = between(rises, start, low_from)
+        running = (value_at(time, clk, rise) >= MID_SHARE * supply and len(before) >= 2
+                   and rise - low_from < before[-1] - before[-2])
+        if running:
+            windows[-1][1] = fall
+        else:
+            windows.append([rise, fall])
+    return [tuple(window) for window in windows]
+
+
 def parks_of(time, clk, stretches, rises, falls, supply):
     """Park after each en fall; the record must run on 200 ns past the last."""
     parks = []
@@ -336,8 +358,9 @@ def figures(time, columns):
     the periods judged in each range, by the range at the period's end;
     short_pulse_pct the smallest pulse width in % of T_ref; first_edge_us the
     time from the first en rise to the first clk rising edge; park_ns the
-    largest time from an en fall to its park. A record without a period
-    judged in either range decides nothing.
+    largest time from an en fall to its park. An en-low time that ends inside
+    the running pulse joins its two en-high stretches into one window. A
+    record without a period judged in either range decides nothing.
     """
     for name in NAMES:
         if name not in columns:
@@ -345,10 +368,10 @@ def figures(time, columns):
     supply = supply_of(columns)
     clk = columns["clk"]
     pins = read_pins(time, columns, supply)
-    stretches = enable_stretches(pins["en"])
     changes = setting_changes(pins)
     rises = crossings(time, clk, MID_SHARE * supply, True)
     falls = crossings(time, clk, MID_SHARE * supply, False)
+    stretches = running_windows(time, clk, enable_stretches(pins["en"]), rises, supply)
     parks = parks_of(time, clk, stretches, rises, falls, supply)
 
     # start-up
