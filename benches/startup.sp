@@ -8,6 +8,7 @@ jujrc start-up under a supply ramp with en tied high
 * The default tolerances with a 2 ns step cut a 10 ns clk pulse into the
 * start-up at ss_cold, so the step is taken with reltol 1e-4.
 .options klu reltol=1e-4
+.csparam half = {vdd / 2}
 
 * ------------------------------------------------------------------------------
 * Supply ramp, 0 to vdd in 1 us from 0.5 us
@@ -41,7 +42,20 @@ cwire    clk 0 100f
 set num_threads=1
 set wr_singlescale
 save v(vdd) v(clk) v(xdut.fb)
-tran 0.2n 14u 0 2n uic
+
+* The run lasts 22 clk rising edges after the supply is up, so that 16
+* settled periods follow the first valid edge at the slowest corner and
+* crossing. At 40 us a clock that has stopped ends the run.
+stop when time > 1.5u
+tran 0.2n 40u 0 2n uic
+repeat 22
+  delete all
+  stop when v(clk) < $&half
+  resume
+  delete all
+  stop when v(clk) > $&half
+  resume
+end
 wrdata startup.txt v(vdd) v(clk) v(xdut.fb)
 .endc
 .end

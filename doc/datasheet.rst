@@ -195,8 +195,9 @@ and jujrc_ramp extracted from their layouts (capacitance only) and jujrc_ota,
 jujrc_vtoi and jujrc_latch as schematics with junction areas and wire
 estimates. Model figures come from the SystemVerilog model of section 7 with
 its parameters taken from those same extracted block benches. The runs are
-listed in the README. J is the CI run on a fresh clone of commit 39ed695, on
-the circuit with the repairs of the transitions (section 5.3). The other runs
+listed in the README. L is the CI run on a fresh clone of commit fd69983, on
+the circuit with the repairs of the transitions (section 5.3) and with
+benches that read every frequency from settled periods. The other runs
 were made on the circuit of commit 4f1050c, before those repairs, and are
 named only for figures that were not repeated: R is `make records`, G `make
 model-agreement` and H `make model-records`. Trimmed figures cover five
@@ -249,14 +250,14 @@ every corner.
      - R
    * - Low range after trim
      - every corner, 5 samples
-     - 1.959 to 2.018 MHz
+     - 1.959 to 2.019 MHz
      - extracted
-     - J
+     - L
    * - High range after trim
      - every corner, 5 samples
-     - 15.45 to 16.42 MHz
+     - 15.56 to 16.29 MHz
      - extracted
-     - J
+     - L
 
 The trim is chosen at 27 C and 1.8 V, and the figure after trim is read at
 the corner's supply and temperature with the same code and mismatch draw.
@@ -278,24 +279,24 @@ code 16, clock load excluded.
      - Run
    * - Supply current, low range
      - tt / ss_cold / ff_hot
-     - 113.3 / 103.7 / 129.8 uA
+     - 113.2 / 103.7 / 129.5 uA
      - extracted
-     - J
+     - L
    * - Supply current, high range
      - tt / ss_cold / ff_hot
-     - 210.0 / 189.9 / 242.9 uA
+     - 211.5 / 192.8 / 243.4 uA
      - extracted
-     - J
+     - L
    * - Supply current with en low
      - tt / ss_cold / ff_hot
      - 0.27 / 0.20 / 1.82 to 1.90 uA
      - extracted
-     - J
+     - L
    * - vref current with en low
      - tt / ss_cold / ff_hot
-     - 5.2e-05 to 5.6e-05 / 3.8e-05 to 4.2e-05 / 9.1e-05 to 9.4e-05 uA
+     - 5.2e-05 to 5.6e-05 / 3.8e-05 to 4.2e-05 / 9.1e-05 to 9.5e-05 uA
      - extracted
-     - J
+     - L
 
 6.3 Start-up
 ------------
@@ -315,19 +316,19 @@ range) of the settled period.
      - Run
    * - First valid edge after en, low range
      - tt / ss_cold / ff_hot
-     - 2.07 / 2.36 / 2.23 us
+     - 2.07 / 2.37 / 2.24 us
      - extracted
-     - J
+     - L
    * - First valid edge after en, high range
      - tt / ss_cold / ff_hot
-     - 1.97 / 2.08 / 1.83 us
+     - 2.04 / 2.16 / 1.83 us
      - extracted
-     - J
+     - L
    * - Bias settled after a supply ramp
      - tt / ss_cold / ff_hot
      - 0.33 / 0.44 / 0.24 us
      - extracted
-     - J
+     - L
 
 The gate bias of the charging sources settles from below through the sink
 filter, with a time constant of about 0.4 us at ss_cold in the high range, so
@@ -352,14 +353,14 @@ The duty cycle is that of clk at the clock load.
      - Run
    * - Duty cycle, low range, after trim
      - every corner, 5 samples
-     - 49.66 to 50.61 %
+     - 49.74 to 50.69 %
      - extracted
-     - J
+     - L
    * - Duty cycle, high range, after trim
      - every corner, 5 samples
-     - 49.98 to 50.50 %
+     - 49.98 to 50.48 %
      - extracted
-     - J
+     - L
 
 6.5 Jitter
 ----------
@@ -380,14 +381,14 @@ credit for the noise reduction of the switched biasing.
      - Run
    * - Period jitter, low range
      - tt / ss_cold / ff_hot
-     - 269.2 / 237.1 / 309.8 ps rms
+     - 270.8 / 238.4 / 313.8 ps rms
      - extracted
-     - J
+     - L
    * - Period jitter, high range
      - tt / ss_cold / ff_hot
-     - 33.6 / 30.3 / 40.0 ps rms
+     - 33.0 / 28.6 / 37.6 ps rms
      - extracted
-     - J
+     - L
    * - Accumulated jitter over 10\ :sup:`4` / 10\ :sup:`6` periods, low range
      - tt, code 16
      - 30.2 / 211.8 ns rms
@@ -455,7 +456,7 @@ interpolation in 1/I between them.
      - every corner, 5 samples
      - 4 to 27 / 6 to 26
      - extracted
-     - J
+     - L
 
 Every corner's target lies inside the code range in both ranges, with at
 least four codes in hand at each end for mismatch.
@@ -604,31 +605,32 @@ faster setting. The table gives the range over the three sequences.
      - Run
    * - Fastest period above the settled one, low range (limit 5 %)
      - tt / ss_cold / ff_hot
-     - 0.02 to 0.78 / 0.01 to 1.28 / 0.03 to 1.55 %
+     - 0.01 to 1.36 / 0.01 to 1.25 / 0.02 to 1.46 %
      - extracted
-     - J
+     - L
    * - Fastest period above the settled one, high range (limit 8 %)
      - tt / ss_cold / ff_hot
-     - 0.46 to 1.97 / 0.51 to 2.97 / 0.18 to 2.08 %
+     - 0.03 to 1.96 / 0.05 to 2.14 / 0.02 to 1.98 %
      - extracted
-     - J
+     - L
    * - Shortest pulse, share of the settled period (limit 45 %)
      - tt / ss_cold / ff_hot
-     - 48.9 to 49.7 / 48.4 to 49.6 / 48.9 to 49.7 %
+     - 48.9 to 49.9 / 48.8 to 49.9 / 48.9 to 49.9 %
      - extracted
-     - J
+     - L
    * - en rising to the first clk edge
      - tt / ss_cold / ff_hot
-     - 0.97 to 1.45 / 1.11 to 1.64 / 0.83 to 1.26 us
+     - 0.96 to 1.44 / 1.11 to 1.64 / 0.83 to 1.25 us
      - extracted
-     - J
+     - L
    * - en falling to the clk park
      - tt / ss_cold / ff_hot
-     - 16 to 138 / 21 to 189 / 11 to 89 ns
+     - 17 to 138 / 22 to 189 / 11 to 89 ns
      - extracted
-     - J
+     - L
 
-The waveforms below show sequence 2 at tt (`make transitions`).
+The waveforms below show sequence 2 at tt (`make transitions` on commit
+fd69983).
 
 .. image:: edges_tt.png
 
@@ -711,7 +713,7 @@ drawn.
 .. image:: jujrc_ramp.png
 
 The waveforms below show clk and both ramps at tt and code 16 (extracted,
-the typical run of `make` in run J).
+the typical run of `make` in run L).
 
 .. image:: osc_tt.png
 
@@ -731,22 +733,33 @@ checks the model, not logic.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. The items
 below stand in signoff/pending, which CI prints.
 
-* The sink filter is not bypassed during start-up. A bypass closed for 1.5 us
-  after enable passed the loop's settling overshoot to the sinks (5.4 % fast
-  at tt), so the bias settles through the filter from below, and the first
-  valid edge comes about 2 us after en.
-* The crossings ss at 85 C and 1.9 V with R and C high and ff at -40 C and
-  1.7 V with R and C low are in benches/crossings.toml, and `make crossings`
-  runs the edges bench at every crossing. On the repaired circuit the edges
-  bench has run at two of the five crossings (README, section 4), and the
-  other crossing runs have not been made.
+* jujrc_ota, jujrc_vtoi and jujrc_latch are not drawn yet, so their
+  configurations with the locked rows ota_phase_margin, trim_step and
+  phase_gap do not exist.
+* The latch's stall timer, sized by hand for about 1.5 us, has never run in
+  a bench: no bench stalls a ramp after en falls, so the bound on the park
+  time with a lost reference is not shown.
+* The records of `make records`, `make model-agreement`, `make model-records`
+  and `make jitter-check` have not been rerun on the repaired circuit, so
+  sections 6.1, 6.5 to 6.7 and 7 name runs on the circuit before the repairs.
+
+The findings below are known and not yet repaired.
+
+* The comparators take vref directly, while the charging current follows it
+  through the converter and the sink filter, so a reference that is lost or
+  steps down while running gives runt pulses and fast periods.
+* The latch bench's own hold and sequence checks read 0 on the repaired
+  latch, also at the crossings. In that bench run_a, run_b and clk rise to
+  about 0.95 V near the middle of a 1 us supply ramp with en high before the
+  hold takes over, and the sequence check still expects the stop at once
+  that the latch had before it waited for clk's low phase. No row reads
+  these checks.
+* The low range draws about 42 uA for the high-range sinks' dummy diode.
 
 With the metal4-over-metal3 charge that Magic adds inside each MIM unit taken
 out (about 25 fF a unit), ff_hot and the crossings with fast transistors and
 fast passives trim to code 3 in both ranges (`make trim-mim`), inside the
 span but with about three codes in hand for mismatch.
-* CI simulates well over the 200 core-minutes that let it land from a 2-core
-  machine; the README breaks its time down by bench.
 
 The stretch rows jitter_low_stretch (100 ps) and jitter_high_stretch (25 ps)
 are printed as missed and gate nothing.

@@ -82,10 +82,11 @@ raised.
      - Short restarted transients cannot bisect 32 codes at ss_cold.
      - Serious
      - One ngspice session a sample drives the search by pipe (benches/search.tcl):
-       the code is predicted from code 16 and the string law, then
-       neighbours are tried, at most six codes, each read only from two
-       successive periods within 0.1 %. The corner measurement follows in the
-       same session with a mismatch witness before and after.
+       the code is predicted from code 16 and the string law, then from a
+       line through the codes read, at most six codes, each read from settled
+       periods (an extrapolation over three windows of periods, two in a row
+       within 2e-4). The corner measurement follows in the same session with
+       a mismatch witness before and after.
      - trim_low and trim_high; the wall time of one sample is in the README.
    * - DR7
      - The idle cascode drains its source node, and refilling it shifts the
@@ -396,10 +397,13 @@ specification's "no control logic". The table lists the five findings.
        more than 110 minutes.
      - Serious
      - No controller: the repair adds 35 transistors to two leaf cells, and the
-       edges bench runs as three short sequences in parallel. The reduction
-       of CI to 200 core-minutes has not been made yet and is listed in
-       signoff/pending.
-     - The CI wall time recorded in the README.
+       edges bench runs as three short sequences in parallel. Every
+       transient of the whole oscillator takes reltol 1e-4 with coarser
+       steps, frequencies are read from settled periods, the osc bench no
+       longer carries a static copy of the bias, and the model bench runs its
+       chain at its own code only. CI then simulates 185 core-minutes in
+       34 minutes on 8 cores, about 95 minutes on 2.
+     - The core-minutes and wall time of run L in the README.
 
 7 Open points
 =============

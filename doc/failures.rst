@@ -355,6 +355,85 @@ tt. Cause: with vbc parked at vss, its diode Mb conducted from vdd. Fix: a
 pfet in series with Mb, off while en is low. The supply current with en low
 then read 0.26 uA at tt in sequence 2.
 
+1.9 Simulation settings and readings
+-------------------------------------
+
+The comparison runs in this section are `signoff sim` runs of each bench at
+tt, ss_cold and ff_hot (sample 1 and 2 where the row has samples) with the
+benches of commit 36afb55 (old) and of commits fb8c229 to fd69983 (new), and
+reference runs with a finer step, reltol 1e-4 and longer settling. README
+section 2.2 gives their figures.
+
+**High-range frequency read before the bias settled.** The trim search took a
+code's frequency once two successive periods agreed within 0.1 %, but the
+high-range bias settles with a time constant of about 0.43 us, seven periods,
+so its readings were 0.5 to 0.9 % low and it chose a code one too high in two
+of six samples. The osc bench's 4 us high-range run read 0.7 to 2.3 % low, and
+the jitter bench read its high-range crossings 2.5 us after the start and ran
+at codes 18 (tt) and 5 (ff_hot) where the settled reading chooses 17 and 6.
+Fix: the search extrapolates the period over three windows of four periods
+and takes it when two successive extrapolations agree within 2e-4 or the
+windows within 1e-4, the osc bench runs the high range to 6 us, and the model
+bench reads both ranges from 5 us after en and fails a reading whose two
+halves differ by more than 0.05 %.
+
+**Default tolerances.** With ngspice's default reltol the period moves with
+the step, an error of the order of the step at every switching event. The
+model bench's chain read tg up to 117 ps off and the clk edge up to 132 ps
+off with its old steps. Fix: reltol 1e-4 in every transient of the whole
+oscillator, where the period hardly moves with the step, and coarser steps.
+
+**Steps too coarse even with reltol 1e-4.** A 4 ns step put the low-range
+period 0.8 % short (osc). A 2 ns step in the edges bench gave single
+high-range periods 4.4 % short at ff_hot (fast_high 5.1 %, short_pulse
+45.5 %). In the trim search's high range 1 ns read up to 0.06 % off and
+0.5 ns up to 0.045 %, against the 0.05 % that a trimmed frequency may move.
+Fix: 2 ns in the low range of osc, ramp, startup and the trim search; 1 ns
+for the edges bench and the high range of osc and ramp; 0.5 ns for the model
+bench's high range; 0.25 ns for the trim search's high range.
+
+**Start-up pulse from the default tolerances.** The startup bench with a 2 ns
+step and default tolerances put a 10 ns clk pulse into the start-up at
+ss_cold and moved first_valid_us from 2.19 to 2.51 us. Fix: reltol 1e-4 with
+the 2 ns step.
+
+**Edges stretch too short at a slow crossing.** At ff, 85 C, 1.9 V with R and
+C high, sequence 1 printed no figure, because the 3 us stretch at code 15
+held fewer than the four low-range periods of about 0.75 us that a settled
+reference needs (edges bench at the crossings, commit 39ed695). Fix: each
+low-range stretch is held for six clk rising edges, so it holds five whole
+periods at any corner, and each high-range stretch 3.9 us after en or 1.8 us
+after a change from the low range. Sequence 1 there then read 1.39 / 2.01 /
+48.9 % (fast_low, fast_high, short_pulse; run N).
+
+**Start-up run too short at a slow crossing.** At ff, 85 C, 1.9 V with R
+and C high the startup bench gave no figure ("the clock never settles within
+the tolerance", `make crossings` on commit fd69983): its fixed 14 us run held
+16 low-range periods of 671 ns, and the first valid edge needs 16 settled
+periods after it. Fix: the run lasts 22 clk rising edges after the supply is
+up, with 40 us as the end for a clock that has stopped. At tt, ss_cold and
+ff_hot the figures came out unchanged (settle_us 0.3302 / 0.4402 / 0.2392,
+first_valid_us 1.8532 / 2.1865 / 1.9896), and at that crossing they read
+0.335 and 2.19 us.
+
+**Disable withdrawn inside the running pulse.** At the same crossing,
+sequence 2 failed its measurement with "clk not parked after the en fall at
+8.934964 us: clk stays high" (run N). en fell 120 ns into a low-range high
+pulse of about 375 ns and rose again 200 ns later, inside that pulse, so the
+clock ran on as it should, while the measurement expected a park before every
+en rise. Fix: an en-low time that ends inside the running pulse, and is
+shorter than the last period before it, joins its two en-high stretches into
+one window, and a clock that is still high at an en rise after a longer
+en-low time still fails (python/jujrc/edges.py, two pytest cases). The same
+record then reads 0.006 / 2.57 / 48.6 %.
+
+**Slow trip-point search.** The comparator noise deck found the trip point in
+three sweeps of about 363 points, each needing gmin stepping, which took 22
+to 51 s of every jitter and model run. Fix: bisection on single operating
+points, 24 halvings, 2 to 4 s. The noise spectra came out identical at five
+of the six corner and range cases and within 1.7e-4 at ff_hot in the high
+range.
+
 2 Attempts at missed rows
 =========================
 
@@ -493,3 +572,22 @@ capacitor units shrank). With the final core the estimate reads 263.2 ps at tt
 (code 18), 232.1 ps at ss_cold (code 25) and 303.7 ps at ff_hot (code 6), under
 the 320 ps target at the worst corner (`signoff run signoff/jujrc.toml` on
 commit 4f1050c, and the same in the CI run of commit 0128994).
+
+2.3 CI simulation time
+----------------------
+
+CI must simulate at most 200 core-minutes so that it lands from a 2-core
+machine within its 120 minutes.
+
+**Attempt 1.** One writer of the whole-oscillator deck in benches/blocks.tcl,
+trim sessions that save only clk, and a 0.5 ns step in sequence 1 of the
+edges bench. Run J simulated 651 core-minutes with other runs sharing the
+cores, and a quieter fresh-clone run of the same commit about 472.
+
+**Attempt 2.** reltol 1e-4 in every transient of the whole oscillator with
+steps chosen from comparison runs (section 1.9), readings from settled
+periods by extrapolation in the trim search, the static bias copy moved out
+of the osc bench into the record bench master, the model bench's chain at its
+own code only, and a bisection for the comparator's trip point. Run L
+simulated 185.1 core-minutes in 2032 s on 8 cores, with SIGNOFF PASS on all
+three configurations. The item is met.

@@ -71,19 +71,25 @@ their layouts (capacitance only) and jujrc_ota, jujrc_vtoi and jujrc_latch as
 schematics with junction areas and wire estimates. That is what "extracted
 core" means in the table. The model rows compare the SystemVerilog model,
 whose parameters come from block benches on the same netlists, with the whole
-transistor oscillator at the same code. The figures come from run J, made on
-2026-12-25 on the circuit of commit 39ed695, which holds the repairs of the
-transitions (start-up, range change, disable and the divider switch):
+transistor oscillator at the same code. The figures come from run L, made on
+2026-12-25 on the circuit of commit 39ed695 (the repairs of the transitions)
+with the benches of commit fd69983, which read every frequency from settled
+periods:
 
-- J: `.ci/run` on a fresh clone of commit 39ed695 with ../shared beside it and
-  an empty HOME, on this 8-core machine. It ran `make` and `make test` (33
-  checks of the model's testbench and 231 pytest cases passed) and
-  `signoff run` on comp.toml, jujrc.toml and ramp.toml. Its verdicts and wall
-  time are given at the end of this section.
+- L: `.ci/run` on a fresh clone of commit fd69983 with ../shared beside it and
+  an empty HOME, on this 8-core machine with nothing else running. It ran
+  `make` and `make test` (33 checks of the model's testbench and 233 pytest
+  cases passed) and `signoff run` on comp.toml, jujrc.toml and ramp.toml.
+  Its verdicts and time are given at the end of this section.
+- J: the same on commit 39ed695, with the earlier benches.
 - K: `signoff sim signoff/jujrc.toml edges --at sequence=1,2,3` on the circuit
   before the repairs (commit 8f91fa5, tt) and after them (commit 0a8f72c,
   every corner). These runs give the before and after figures of the failure
   log, section 1.8.
+- M: `signoff sim signoff/jujrc.toml master` at every corner and `make
+  transitions`, on commit fd69983.
+- N: `make crossings` and `make trim-mim` on commit fd69983 (section 4).
+- P: the comparison runs of the old and new bench settings (section 2.2).
 
 Runs A to H and R, which the records of section 4 name, were made on the
 circuit of commit 4f1050c, before the repairs of the transitions.
@@ -93,46 +99,46 @@ the range over them. The edges rows cover sequences 1 to 3 at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typ, function | at least 16 clean periods | 16 | 16 | 16 | J | met |
-| f_low_trimmed | 1.9 to 2.1 MHz | 1.976 to 2.009 | 1.976 to 2.018 | 1.959 to 1.978 | J | met |
-| f_high_trimmed | 14.72 to 17.28 MHz | 15.99 to 16.16 | 16.05 to 16.42 | 15.45 to 15.56 | J | met |
-| duty_low | 45 to 55 % | 49.70 to 50.61 | 49.66 to 50.60 | 49.70 to 50.60 | J | met |
-| duty_high | 45 to 55 % | 50.01 to 50.46 | 49.98 to 50.41 | 50.03 to 50.50 | J | met |
-| first_edge_low | at most 5 us | 2.07 | 2.36 | 2.23 | J | met |
-| first_edge_high | at most 5 us | 1.97 | 2.08 | 1.83 | J | met |
-| idd_high | at most 400 uA, tt | 210.0 | 189.9 (record) | 242.9 (record) | J | met |
-| jitter_low (steady-state estimate) | at most 400 ps | 269.2 | 237.1 | 309.8 | J | met |
-| jitter_low_stretch | at most 100 ps | 269.2 | 237.1 | 309.8 | J | missed, stretch |
-| jitter_high_stretch (steady-state estimate) | at most 25 ps | 33.6 | 30.3 | 40.0 | J | missed, stretch |
-| model_low (code 16) | at most 1.5 % | 0.37 | 0.18 | 0.53 | J | met |
-| model_high (code 16) | at most 1.5 % | 0.59 | 0.74 | 0.27 | J | met |
-| vtoi_phase_margin | at least 45 deg | 70.4 to 70.6 | 72.9 to 73.1 | 68.2 to 68.4 | J | met |
-| bias_startup | at most 3 us | 0.33 | 0.44 | 0.24 | J | met |
-| comp_delay_high | at most 3.5 ns | 3.14 | 3.15 | 2.97 | J | met |
-| ramp_skew | at most 10 % | 0.89 to 1.84 | 0.93 to 2.18 | 0.80 to 1.71 | J | met |
-| edges_fast_low | at most 5 % | 0.02 to 0.78 | 0.01 to 1.28 | 0.03 to 1.55 | J | met |
-| edges_fast_high | at most 8 % | 0.46 to 1.97 | 0.51 to 2.97 | 0.18 to 2.08 | J | met |
-| edges_short_pulse | at least 45 % | 48.9 to 49.7 | 48.4 to 49.6 | 48.9 to 49.7 | J | met |
+| function_typ, function | at least 16 clean periods | 16 | 16 | 16 | L | met |
+| f_low_trimmed | 1.9 to 2.1 MHz | 1.976 to 2.010 | 1.977 to 2.019 | 1.959 to 1.978 | L | met |
+| f_high_trimmed | 14.72 to 17.28 MHz | 15.91 to 16.16 | 16.08 to 16.29 | 15.56 to 15.67 | L | met |
+| duty_low | 45 to 55 % | 49.77 to 50.64 | 49.74 to 50.69 | 49.77 to 50.66 | L | met |
+| duty_high | 45 to 55 % | 50.00 to 50.44 | 49.98 to 50.42 | 50.01 to 50.48 | L | met |
+| first_edge_low | at most 5 us | 2.07 | 2.37 | 2.24 | L | met |
+| first_edge_high | at most 5 us | 2.04 | 2.16 | 1.83 | L | met |
+| idd_high | at most 400 uA, tt | 211.5 | 192.8 (record) | 243.4 (record) | L | met |
+| jitter_low (steady-state estimate) | at most 400 ps | 270.8 | 238.4 | 313.8 | L | met |
+| jitter_low_stretch | at most 100 ps | 270.8 | 238.4 | 313.8 | L | missed, stretch |
+| jitter_high_stretch (steady-state estimate) | at most 25 ps | 33.0 | 28.6 | 37.6 | L | missed, stretch |
+| model_low (code 16) | at most 1.5 % | 0.24 | 0.13 | 0.40 | L | met |
+| model_high (code 16) | at most 1.5 % | 0.52 | 0.68 | 0.21 | L | met |
+| vtoi_phase_margin | at least 45 deg | 70.4 to 70.6 | 72.9 to 73.1 | 68.2 to 68.4 | L | met |
+| bias_startup | at most 3 us | 0.33 | 0.44 | 0.24 | L | met |
+| comp_delay_high | at most 3.5 ns | 3.14 | 3.15 | 2.97 | L | met |
+| ramp_skew | at most 10 % | 0.88 to 1.87 | 0.90 to 2.17 | 0.81 to 1.68 | L | met |
+| edges_fast_low | at most 5 % | 0.01 to 1.36 | 0.01 to 1.25 | 0.02 to 1.46 | L | met |
+| edges_fast_high | at most 8 % | 0.03 to 1.96 | 0.05 to 2.14 | 0.02 to 1.98 | L | met |
+| edges_short_pulse | at least 45 % | 48.9 to 49.9 | 48.8 to 49.9 | 48.9 to 49.9 | L | met |
 
-The records below come from the same run.
+The records below come from the same run, except the master shift.
 
 | Record | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| frequency at code 16, low range (osc) | 1.937 MHz | 1.615 MHz | 2.389 MHz | J |
-| frequency at code 16, high range (osc) | 15.41 MHz | 13.00 MHz | 18.60 MHz | J |
-| trimmed codes, low range | 16 to 19 | 24 to 27 | 4 to 8 | J |
-| trimmed codes, high range | 18 to 19 | 25 to 26 | 6 to 7 | J |
-| jitter terms, low range, one half (comparator, source, kT/C) | 115.1, 106.6, 16.6 ps | 95.3, 97.1, 14.2 ps | 140.4, 118.1, 19.3 ps | J |
-| jitter bench code, low and high range | 18, 18 | 25, 25 | 6, 5 | J |
-| master_shift_pct (DR1), code 16 | 0.0028 % | 0.0028 % | 0.0031 % | J |
-| effective ramp capacitance, low range jitter bench | 2.207 pF | 2.441 pF | 2.005 pF | J |
-| supply current, low range, code 16 | 113.3 uA | 103.7 uA | 129.8 uA | J |
-| model / transistor frequency, code 16, low range | 1.9308 / 1.9381 MHz | 1.6121 / 1.6150 MHz | 2.3761 / 2.3888 MHz | J |
-| model / transistor frequency, code 16, high range | 15.660 / 15.569 MHz | 13.380 / 13.282 MHz | 18.747 / 18.696 MHz | J |
-| edges: en rising to the first clk edge, sequences 1 to 3 | 0.97 to 1.45 us | 1.11 to 1.64 us | 0.83 to 1.26 us | J |
-| edges: en falling to the clk park, sequences 1 to 3 | 16 to 138 ns | 21 to 189 ns | 11 to 89 ns | J |
-| edges: supply current with en low, 2.5 to 3 us after the disable | 0.27 uA | 0.20 uA | 1.82 to 1.90 uA | J |
-| edges: vref current with en low, 2.5 to 3 us after the disable | 52 to 56 pA | 38 to 42 pA | 91 to 94 pA | J |
+| frequency at code 16, low range (osc) | 1.935 MHz | 1.614 MHz | 2.385 MHz | L |
+| frequency at code 16, high range (osc) | 15.60 MHz | 13.30 MHz | 18.73 MHz | L |
+| trimmed codes, low range | 16 to 19 | 24 to 27 | 4 to 8 | L |
+| trimmed codes, high range | 17 to 19 | 25 to 26 | 6 to 7 | L |
+| jitter terms, low range, one half (comparator, source, kT/C) | 115.7, 107.0, 16.6 ps | 95.7, 97.5, 14.3 ps | 141.8, 119.3, 19.5 ps | L |
+| jitter bench code, low and high range | 18, 17 | 25, 25 | 6, 6 | L |
+| master_shift_pct (DR1), code 16, high range | 0.0025 % | 0.0013 % | 0.0023 % | M |
+| effective ramp capacitance, low range jitter bench | 2.207 pF | 2.441 pF | 2.005 pF | L |
+| supply current, low range, code 16 | 113.2 uA | 103.7 uA | 129.5 uA | L |
+| model / transistor frequency, code 16, low range | 1.9307 / 1.9354 MHz | 1.6124 / 1.6145 MHz | 2.3758 / 2.3853 MHz | L |
+| model / transistor frequency, code 16, high range | 15.675 / 15.594 MHz | 13.397 / 13.307 MHz | 18.766 / 18.727 MHz | L |
+| edges: en rising to the first clk edge, sequences 1 to 3 | 0.96 to 1.44 us | 1.11 to 1.64 us | 0.83 to 1.25 us | L |
+| edges: en falling to the clk park, sequences 1 to 3 | 17 to 138 ns | 22 to 189 ns | 11 to 89 ns | L |
+| edges: supply current with en low, 2.5 to 3 us after the disable | 0.27 uA | 0.20 uA | 1.82 to 1.90 uA | L |
+| edges: vref current with en low, 2.5 to 3 us after the disable | 52 to 56 pA | 38 to 42 pA | 91 to 95 pA | L |
 
 The jitter figures are steady-state estimates from .noise on the extracted
 comparators and ramp, at the code that the trim search picks at each corner.
@@ -140,7 +146,10 @@ They take no credit for the switched biasing. The low-range supply current
 includes about 42 uA that the high-range sinks pass into their dummy diode
 while the range is low, so that a change to the high range finds them
 running. With en low, the divider is open and the vref current is a leakage
-of tens of picoamperes.
+of tens of picoamperes. The master shift compares the master current of the
+running oscillator with a static copy of the bias cells. It comes from the
+record bench master (run M), because the static copy made every step of the osc bench about 1.6
+times slower.
 
 Four faults are planted, each a patch in tests/faults applied to a copy. The
 circuit fault ota_miller_cap removes the OTA's Miller capacitor and
@@ -150,15 +159,16 @@ model's block benches wire the converter themselves and cannot see it, while
 the whole oscillator runs about 30 % slow, and model_high catches it.
 range_sinks_starved ties off the switch that feeds the high-range sinks into
 their dummy diode in the low range, as they were before the repair, and
-edges_fast_high catches it in sequence 1 (47.9 % fast at tt in a scratch run
-on a patched copy) while the oscillator still runs. The layout fault
-ramp_cap_swap is caught by LVS. Run J ran all four: the faults checks read PASS 3 of 3 items passed, 1719 s; PASS 1 of 1 items passed, 4 s (the jujrc line covers ota_miller_cap, trim_bus_reversed and range_sinks_starved, the ramp line ramp_cap_swap).
+edges_fast_high catches it in sequence 1 (47.2 % fast at tt in a run P on a
+patched copy) while the oscillator still runs. The layout fault
+ramp_cap_swap is caught by LVS. Run L ran all four: the faults checks read
+PASS 3 of 3 items passed, 549 s, for jujrc (ota_miller_cap,
+trim_bus_reversed and range_sinks_starved) and PASS 1 of 1 items passed, 3 s,
+for ramp (ramp_cap_swap).
 
 The plots below show clk and both ramps at tt and code 16 from the typical run
-of `make` (tools/plot_osc.py, drawn into build/), and the pins, clk and ramps
-through sequence 2 of the edges bench at tt (tools/plot_edges.py on `signoff
-sim signoff/jujrc.toml edges --corner tt --at sequence=2` with the circuit of
-commit d344d28, before the trip buffers; `make transitions` redraws it).
+of `make` in run L (tools/plot_osc.py), and the pins, clk and ramps through
+sequence 2 of the edges bench at tt (`make transitions`, run M).
 
 ![clk and both ramps at tt, extracted core](doc/osc_tt.png)
 
@@ -166,10 +176,10 @@ commit d344d28, before the trip buffers; `make transitions` redraws it).
 
 ### 2.1 Where CI's time goes
 
-The table gives, for run J, the simulation runs of each bench and their
-core-minutes, taken from the first to the last file written in each run
-folder (tools/ci_cost.py on build/signoff). The faults rerun their rows in
-copies of the project.
+The tables give the simulation runs of each bench and their core-minutes,
+taken from the first to the last file written in each run folder
+(tools/ci_cost.py on build/signoff). The faults rerun their rows in copies of
+the project. Before this change, run J gave the following.
 
 ```
 group                                    bench             runs  core-min  longest
@@ -192,32 +202,118 @@ ramp/spec                                ramp                15      59.2      4
 total                                                       110     650.8
 ```
 
-Run J ended with SIGNOFF PASS comp, SIGNOFF PASS jujrc, SIGNOFF PASS ramp,
-exit 0, and printed signoff/pending. It took 7222 s (120.4 min) of wall time
-on 8 cores, and its 110 simulation runs took 651 core-minutes. The records of
-section 4 (make trim-mim and the edges bench at the crossings) shared the
-cores with it for about 50 of those minutes, so both figures are somewhat
-high. An earlier rehearsal of .ci/run on commit 5bd77cc, on a nearly idle machine,
-finished its spec stage in 52 min, where run J took 71 min, so an idle run of
-this commit is expected to take about 100 min on 8 cores, close to CI's limit
-of 120 min.
+Run J took 7222 s of wall time on 8 cores, and the records of section 4 shared
+the cores with it for about 50 of those minutes, so both figures read high; a
+fresh-clone run of the same commit on a quieter machine simulated about 472
+core-minutes in about 90 minutes. The trim searches dominated (30 sessions
+of 7 to 10 minutes), then the model bench and its fault, whose slowest run of
+about 20 minutes sat on the critical path after the trim searches.
 
-That is well over the 200 core-minutes that CI must stay within to land from
-a 2-core machine inside its 120 minutes. The trim searches dominate, then the
-model bench with its fault, the jitter benches, the edges bench with its fault
-and the osc bench. The critical path on 8 cores is the trim searches (30
-sessions of 7 to 10 min each) followed by the model bench's fault, whose
-slowest run takes about 20 min. This change took the whole-oscillator deck
-writer into benches/blocks.tcl, shared by the trim search, the jitter, jitter
-check and model benches (the trim search's deck was compared as text with the
-earlier one and is identical; the other decks take the same lines and were
-not compared); made the trim sessions save only clk
-(the codes and frequencies of two samples at ss_cold came out identical, and
-the time moved by about 5 %); and ran sequence 1 of the edges bench with a
-0.5 ns step. The reduction to 200 core-minutes has not been made, and
-signoff/pending lists it. Before this change the whole of `.ci/run` took
-3731 s on this machine (run F's repeat on commit 5e70317); its time was not
-broken down by bench.
+After the change, run L gave the following.
+
+```
+group                                    bench             runs  core-min  longest
+comp/spec                                comp                 3       1.3      0.5
+jujrc.sim.osc/spec                       osc                  1       2.9      2.9
+jujrc/faults/ota_miller_cap/run/spec     stability           12       0.3      0.0
+jujrc/faults/range_sinks_starved/run/spec edges                9      17.0      2.3
+jujrc/faults/trim_bus_reversed/run/spec  model                3      11.5      3.9
+jujrc/spec                               edges                9      20.0      2.7
+jujrc/spec                               jitter_high          3      11.7      4.5
+jujrc/spec                               jitter_low           3       3.0      1.2
+jujrc/spec                               model                3      15.4      5.3
+jujrc/spec                               osc                  3       9.2      3.5
+jujrc/spec                               stability           12       0.2      0.0
+jujrc/spec                               startup              3       3.1      1.3
+jujrc/spec                               trim_high           15      56.3      4.9
+jujrc/spec                               trim_low            15      13.1      1.1
+ramp                                     faults               1       0.0      0.0
+ramp/spec                                ramp                15      19.8      1.5
+total                                                       110     185.1
+```
+
+Run L ended with SIGNOFF PASS comp, SIGNOFF PASS jujrc, SIGNOFF PASS ramp,
+exit 0, and printed signoff/pending. It took 2032 s (33.9 min) of wall time on
+8 cores with nothing else running, and its 110 simulation runs took 185.1
+core-minutes, within the 200 that let CI land from a 2-core machine. On 2
+cores the simulations alone take about 93 minutes. The other steps of
+`.ci/run` add little: netlists and layouts about 5 s, pytest about 14 s, and
+DRC, LVS and extraction a few seconds each. No run is longer than 5.3 minutes, so on 8 cores the critical path
+is the spec stage of jujrc.toml (1083 s) followed by its faults (549 s). The
+trim_high sessions remain the largest item (56 core-minutes), because each
+needs two start-ups of the high range, one at 27 C and one at the corner.
+
+### 2.2 Transient settings and their check
+
+Every transient of the whole oscillator now runs with reltol 1e-4, where the
+period hardly moves with the maximum step, and the frequencies that rows read
+come from settled periods. Each change was first run against the old setting
+at tt, ss_cold and ff_hot (samples 1 and 2 where the row has samples; signoff
+takes no single sample), and where the two differed by more than the allowed
+amount (0.05 % and the same code for a trimmed frequency, a tenth of the
+margin for other figures) a reference run with a finer step and a long
+settling decided between them. These comparison runs (run P) were made with
+`signoff sim` on the benches of commit 36afb55 (old) and of commits fb8c229 to
+b471697 (new) while other runs shared the cores. The settings are given below.
+
+| Bench | Maximum step, low / high range | Reading |
+|---|---|---|
+| trim_low, trim_high | 2 ns / 0.25 ns | extrapolated over three windows of 1 (low) or 4 (high) periods, two successive extrapolations within 2e-4 |
+| jitter_low, jitter_high | as the trim search | slopes and delays over the last three periods of the settled corner reading |
+| model | 2 ns / 0.5 ns (chain 0.5 / 0.25 ns) | 4 (low) or 8 (high) periods from 5 us after en, halves within 0.05 % |
+| osc | 2 ns / 1 ns | last 16 periods of 15 us (low) and 6 us (high) |
+| edges | 1 ns | low-range stretches held for six clk rising edges, high-range 3.9 us after en or 1.8 us after a change |
+| ramp | 2 ns / 1 ns | as before |
+| startup | 2 ns | as before |
+
+The trim search at samples 1 and 2 (code, frequency in MHz) is compared
+below. The old high-range readings were taken before the bias had settled.
+
+| Bench, corner | Old | New | Reference |
+|---|---|---|---|
+| trim_high, tt | 18, 15.9939 / 19, 16.0995 | 18, 16.1013 / 18, 15.9061 | 18, 16.101 / 18, 15.9067 |
+| trim_high, ss_cold | 26, 16.4163 / 26, 16.1975 | 25, 16.0869 / 26, 16.2937 | 25, 16.0839 / 26, 16.2936 |
+| trim_high, ff_hot | 6, 15.4777 / 7, 15.4455 | 6, 15.558 / 7, 15.5825 | 6, 15.557 / 7, 15.582 |
+| trim_low, tt | 17, 2.00933 / 17, 2.00167 | 17, 2.00954 / 17, 2.00187 | 17, 2.00936 / 17, 2.00169 |
+| trim_low, ss_cold | 24, 1.97639 / 25, 2.01837 | 24, 1.97693 / 25, 2.0189 | 24, 1.9769 / 25, 2.01878 |
+| trim_low, ff_hot | 5, 1.97108 / 5, 1.95865 | 5, 1.97128 / 5, 1.95872 | 5, 1.9711 / 5, 1.95836 |
+
+The new trim readings lie within 0.02 % of the reference with the same code
+every time. The old high-range readings were 0.5 to 0.9 % low and chose a code
+one too high twice. Duty cycles moved by at most 0.09 points. The other
+benches compare as follows (old / new / reference where one was run).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| jitter_low, ps (code) | 269.24 / 270.77 (18) | 237.13 / 238.44 (25) | 309.79 / 313.81 (6) |
+| jitter_high, ps (code) | 33.62 (18) / 33.04 (17) / 32.77 | 30.31 / 28.59 / 28.39 (25) | 40.04 (5) / 37.55 (6) / 37.42 |
+| model error_low_pct | 0.374 / 0.240 / 0.232 | 0.176 / 0.128 / 0.125 | 0.532 / 0.398 / 0.389 |
+| model error_high_pct | 0.590 / 0.519 / 0.536 | 0.740 / 0.681 / 0.701 | 0.269 / 0.209 / 0.233 |
+| model, transistor f_high, MHz | 15.5685 / 15.5941 / 15.5900 | 13.2817 / 13.3068 / 13.3037 | 18.6963 / 18.7272 / 18.7205 |
+| osc first_valid_low_us | 2.0684 / 2.0736 / 2.0694 | 2.362 / 2.3688 / 2.3695 | 2.2349 / 2.2359 / 2.2364 |
+| osc first_valid_high_us | 1.9681 / 2.0368 / 2.037 | 2.0767 / 2.1575 / 2.1582 | 1.8264 / 1.8256 / 1.8259 |
+| osc idd_high_ua | 209.96 / 211.46 / 211.46 | 189.88 / 192.84 / 192.86 | 242.88 / 243.37 / 243.32 |
+| osc f_high_mhz, code 16 | 15.408 / 15.596 / 15.592 | 13.002 / 13.305 / 13.306 | 18.603 / 18.732 / 18.722 |
+| edges sequence 1, fast_low / fast_high / short_pulse, % | 0.779 / 1.969 / 48.94, 1.364 / 1.962 / 48.93, 1.367 / 1.973 / 48.93 | 1.279 / 2.972 / 48.39, 1.249 / 2.143 / 48.83, 1.250 / 2.144 / 48.84 | 1.546 / 2.084 / 48.92, 1.462 / 1.975 / 48.89, 1.460 / 1.991 / 48.88 |
+| edges sequence 2, same | 0.015 / 0.460 / 49.74, 0.011 / 0.032 / 49.85 | 0.014 / 0.510 / 49.64, 0.007 / 0.055 / 49.87 | 0.456 / 0.227 / 49.59, 0.018 / 0.016 / 49.85 |
+| edges sequence 3, same | 0.035 / 0.580 / 49.59, 0.006 / 0.035 / 49.85 | 0.027 / 0.579 / 49.65, 0.005 / 0.086 / 49.86 | 0.025 / 0.183 / 49.69, 0.029 / 0.025 / 49.84 |
+| ramp skew_pct, samples 1 and 2 | 1.111, 0.888 / 1.130, 0.880 | 1.350, 1.251 / 1.341, 1.211 | 0.926, 0.804 / 0.941, 0.813 |
+| startup settle_us | 0.3294 / 0.3303 | 0.4387 / 0.4403 | 0.2385 / 0.2392 |
+
+Where old and new differ by more than a tenth of the margin, the reference
+sides with the new figure: the model's low-range error (default tolerances in
+the old chain, tg up to 117 ps off), jitter_high and the high-range first
+valid edge (the old readings before the bias had settled), and the edges
+figures of sequence 1 at ss_cold (the old 0.5 ns step gave a first
+high-range period of 72.47 ns where the new run and the reference give
+73.5 ns, and its low-range reference came from four periods still settling).
+At tt the sequence 1 fast_low moved from 0.78 to 1.36 % because the new bench
+times its trim and range changes 50 ns before a clk rising edge, so the next
+whole period runs through the change, which is the harsher case; with the old
+timing and the new settings it reads 0.90 %. The model bench now runs its
+chain only at its own code, and its parameter file says that td, tg and C are
+held at the other codes; the records of `make model-records` use the bench
+model_blocks, which still runs codes 0, 16 and 31.
 
 ## 3 Layout
 
@@ -243,48 +339,48 @@ MIM unit that the capm plate should shield, so the extracted ramp reads about
 
 ## 4 Records outside CI
 
-These runs are too long for CI or are records only. Each was run once on the
-circuit of commit 4f1050c (later commits leave it unchanged), on 2026-12-24 and
-2026-12-25.
+These runs are too long for CI or are records only. The crossings and the
+trim without the double-counted MIM charge were run on 2026-12-25 on the
+repaired circuit with the benches of commit fd69983 (run N); the other
+records were run once on the circuit of commit 4f1050c, before the repairs of
+the transitions, on 2026-12-24 and 2026-12-25, and have not been repeated.
 
-**Crossings** (`make crossings`). Each block's shortest bench, with the drawn
-cells extracted, at three corners beyond the sign-off set: fast and hot at low
-supply (ff, 85 C, 1.7 V, R and C low), slow and cold with fast passives (ss,
--40 C, 1.7 V, R and C low), and fast transistors with slow passives (ff, 85 C,
-1.9 V, R and C high). Every block worked and every figure that has a row met
-it, so no crossing row is kept open. The trim runs are one nominal sample.
+**Crossings** (`make crossings`, run N). Each block's shortest bench and the
+edges bench, with the drawn cells extracted, at five corners beyond the
+sign-off set: fast and hot at low supply (ff, 85 C, 1.7 V, R and C low), slow
+and cold with fast passives (ss, -40 C, 1.7 V, R and C low), fast transistors
+with slow passives (ff, 85 C, 1.9 V, R and C high), and the two that pair a
+process with the opposite temperature, with the trim still chosen at 27 C and
+1.8 V (ss, 85 C, 1.9 V, R and C high, and ff, -40 C, 1.7 V, R and C low). The
+trim runs are one nominal sample. The startup figures come from the startup
+bench of the final commit, which runs for a count of clk edges rather than a
+fixed 14 us, because at ff, 85 C, 1.9 V with R and C high the fixed run held
+only 16 periods and gave no figure (failure log, section 1.9).
 
-| Bench | Figure | ff 85 C 1.7 V RC low | ss -40 C 1.7 V RC low | ff 85 C 1.9 V RC high |
-|---|---|---|---|---|
-| stability | phase margin, code 0 and 31, both ranges | 68.8 to 69.0 deg | 67.3 to 67.7 deg | 73.6 to 73.8 deg |
-| comp | td high / low range, static levels | 3.04 / 9.72 ns, ok | 3.15 / 10.89 ns, ok | 2.97 / 9.51 ns, ok |
-| latch | least non-overlap, hold, sequence | 238 ps, ok, ok | 377 ps, ok, ok | 188 ps, ok, ok |
-| startup | bias settled | 0.74 us | 0.81 us | 0.63 us |
-| ramp | skew, code 16 nominal | 0.07 % | 0.69 % | 1.27 % |
-| trim_low | code, frequency at the crossing | 6, 1.944 MHz | 2, 2.002 MHz | 28, 1.992 MHz |
-| trim_high | code, frequency at the crossing | 5, 15.31 MHz | 2, 16.16 MHz | 27, 15.78 MHz |
+| Bench | Figure | ff 85 C 1.7 V RC low | ss -40 C 1.7 V RC low | ff 85 C 1.9 V RC high | ss 85 C 1.9 V RC high | ff -40 C 1.7 V RC low |
+|---|---|---|---|---|---|---|
+| stability | phase margin, codes 0 and 31, both ranges | 68.8 to 69.0 deg | 67.3 to 67.7 deg | 73.6 to 73.8 deg | 71.2 to 71.4 deg | 69.1 to 69.4 deg |
+| comp | td high / low range, static levels | 3.04 / 9.72 ns, ok | 3.15 / 10.89 ns, ok | 2.97 / 9.51 ns, ok | 3.45 / 11.45 ns, ok | 2.73 / 8.96 ns, ok |
+| latch | least non-overlap | 238 ps | 375 ps | 188 ps | 272 ps | 256 ps |
+| startup | bias settled, first valid edge | 0.42, 2.10 us | 0.48, 1.98 us | 0.34, 2.19 us | 0.46, 2.15 us | 0.35, 2.01 us |
+| ramp | skew, code 16 nominal | 0.43 % | 0.29 % | 0.44 % | 0.45 % | 0.29 % |
+| trim_low | code, frequency at the crossing | 6, 1.945 MHz | 2, 2.003 MHz | 28, 1.993 MHz | 25, 1.977 MHz | 6, 1.991 MHz |
+| trim_high | code, frequency at the crossing | 6, 15.44 MHz | 3, 16.24 MHz | 27, 15.68 MHz | 25, 15.59 MHz | 6, 16.17 MHz |
+| edges | fast_low, sequences 1 to 3 | 1.47 / 0.01 / 0.02 % | 1.30 / 0.02 / 0.02 % | 1.39 / 0.01 / 0.28 % | 1.38 / 0.01 / 0.01 % | 1.27 / 0.02 / 0.03 % |
+| edges | fast_high, sequences 1 to 3 | 1.94 / 0.01 / 0.02 % | 2.32 / 0.01 / 0.01 % | 2.01 / 2.57 / 0.16 % | 1.90 / 0.06 / 0.13 % | 2.30 / 0.02 / 0.01 % |
+| edges | shortest pulse, sequences 1 to 3 | 48.9 / 49.8 / 49.8 % | 48.7 / 49.8 / 49.9 % | 48.9 / 48.6 / 49.7 % | 48.9 / 49.8 / 49.8 % | 48.8 / 49.9 / 49.9 % |
 
-The passives-against-transistors crossings use codes 2 and 28, so the trim
-span keeps only a few codes in hand for mismatch there.
-
-On the repaired circuit (commit 39ed695) the edges bench was run at the
-crossings with `signoff sim benches/crossings.toml edges --at
-sequence=1,2,3`, and the run was stopped part way so that the CI run of
-section 2 had the cores. The table gives the worst figure over sequences 1
-to 3 where all three ran.
-
-| Crossing | fast_low_pct | fast_high_pct | short_pulse_pct |
-|---|---|---|---|
-| ff, 85 C, 1.7 V, R and C low | 1.17 % | 2.35 % | 48.6 % |
-| ss, -40 C, 1.7 V, R and C low | 1.02 % | 2.09 % | 48.5 % |
-
-At ff, 85 C, 1.9 V with R and C high, sequence 1 gave no figure: the
-low-range period there is about 0.75 us, so the 3 us stretch at code 15 held
-fewer than the four periods that the measurement needs for a settled
-reference. Sequences 2 and 3 there, the edges bench at the two new crossings
-(ss, 85 C, 1.9 V, R and C high, and ff, -40 C, 1.7 V, R and C low) and the
-short benches and trims at those two crossings were not run on the repaired
-circuit; signoff/pending lists them.
+Every block worked and every figure that has a row met it, so no crossing row
+is kept open. The comparator's delay at ss, 85 C, 1.9 V (3.45 ns) is the
+closest to its limit of 3.5 ns, which holds at the sign-off corners. The
+passives-against-transistors crossings use codes 2 and 3 at one and 27 and 28
+at the other, so the trim span keeps only a few codes in hand for mismatch
+there. The latch bench's own
+hold and sequence checks read 0 at every crossing but ss, -40 C, 1.7 V with R
+and C low, where hold reads 1. These checks were written for the latch before
+the repairs of the transitions, which holds the core on after en falls, and
+no row reads them (datasheet, section 10). On the circuit of commit 4f1050c
+they read 1 at the first three crossings.
 
 **Trim without the double-counted MIM charge** (`make trim-mim`, finding
 R13, on commit 39ed695). Magic's extraction charges about 25 fF of metal4
@@ -398,7 +494,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 make crossings      # each block's shortest bench and the edges bench at the crossing corners
 make trim-mim       # trim codes without the double-counted MIM charge
 make transitions    # edges bench sequence 2 at tt, plotted into doc/edges_tt.png
-make records        # current ratios and master shift at codes 0, 16 and 31
+make records        # current ratios, master shift and frequencies at codes 0, 16 and 31
 make jitter-check   # seeded-noise transient against the low-range estimate
 make model-test     # known answers of the SystemVerilog model (also run by make test)
 make model-agreement  # model against transistors at codes 0 and 31, every corner
@@ -420,7 +516,7 @@ with their reasons, in `signoff/pending`, which CI prints.
 | `xschem/` | leaf schematics and symbols: jujrc_ota, jujrc_vtoi, jujrc_ramp, jujrc_comp, jujrc_latch |
 | `spice/jujrc.spice` | top cell |
 | `layout/` | Magic scripts of the drawn cells |
-| `benches/` | ngspice decks and Tcl command benches (the model bench is `model.tcl`, the transitions bench `edges.sp`); `*_post.py` turn waveforms into figures; `crossings.toml` holds the crossing corners |
+| `benches/` | ngspice decks and Tcl command benches (the model bench is `model.tcl`, the transitions bench `edges.sp`, the master-shift record `master.sp`); `*_post.py` turn waveforms into figures; `crossings.toml` holds the crossing corners |
 | `model/` | SystemVerilog model, its command-line top and its self-checking bench |
 | `python/jujrc/` | jitter estimator, clock measurements, the edges measurement of the transitions and the model's parameter files and figures (product code, tested in `tests/`) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
