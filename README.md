@@ -383,21 +383,21 @@ no row reads them (datasheet, section 10). On the circuit of commit 4f1050c
 they read 1 at the first three crossings.
 
 **Trim without the double-counted MIM charge** (`make trim-mim`, finding
-R13, on commit 39ed695). Magic's extraction charges about 25 fF of metal4
-over metal3 inside each MIM unit, which the capm plate shields in silicon.
-The record takes 100 fF out of each ramp with a negative capacitor in a copy
-of the top cell and runs the trim search at ff_hot and at the two crossings
-with fast transistors and fast passives, one nominal sample each. The code
-is chosen at 27 C and 1.8 V, so all three corners trim to the same code.
+R13, run N). Magic's extraction charges about 25 fF of metal4 over metal3
+inside each MIM unit, which the capm plate shields in silicon. The record
+takes 100 fF out of each ramp with a negative capacitor in a copy of the top
+cell and runs the trim search at ff_hot and at the two crossings with fast
+transistors and fast passives, one nominal sample each. The code is chosen
+at 27 C and 1.8 V, so all three corners trim to the same code.
 
 | Corner | Low range: code, frequency | High range: code, frequency |
 |---|---|---|
-| ff_hot (ff, 85 C, 1.9 V, R and C low) | 3, 1.964 MHz | 3, 15.49 MHz |
-| ff, 85 C, 1.7 V, R and C low | 3, 1.939 MHz | 3, 15.19 MHz |
-| ff, -40 C, 1.7 V, R and C low | 3, 1.986 MHz | 3, 15.98 MHz |
+| ff_hot (ff, 85 C, 1.9 V, R and C low) | 3, 1.964 MHz | 3, 15.55 MHz |
+| ff, 85 C, 1.7 V, R and C low | 3, 1.940 MHz | 3, 15.33 MHz |
+| ff, -40 C, 1.7 V, R and C low | 3, 1.985 MHz | 3, 16.07 MHz |
 
 With Magic's netlist the same corner trims to codes 4 to 8 (low) and 6 to 7
-(high) over the five samples of run J, so silicon would sit about three codes
+(high) over the five samples of run L, so silicon would sit about three codes
 lower, still inside 0 to 31 but with only about three codes in hand for
 mismatch at the fast corner.
 
