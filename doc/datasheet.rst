@@ -197,7 +197,8 @@ estimates. Model figures come from the SystemVerilog model of section 7 with
 its parameters taken from those same extracted block benches. The runs are
 listed in the README. L is the CI run on a fresh clone of commit fd69983, on
 the circuit with the repairs of the transitions (section 5.3) and with
-benches that read every frequency from settled periods. The other runs
+benches that read every frequency from settled periods; run Q, the same on
+commit d589ebf, repeated its worst figures. The other runs
 were made on the circuit of commit 4f1050c, before those repairs, and are
 named only for figures that were not repeated: R is `make records`, G `make
 model-agreement` and H `make model-records`. Trimmed figures cover five

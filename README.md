@@ -81,6 +81,12 @@ periods:
   `make` and `make test` (33 checks of the model's testbench and 233 pytest
   cases passed) and `signoff run` on comp.toml, jujrc.toml and ramp.toml.
   Its verdicts and time are given at the end of this section.
+- Q: the same on a fresh clone of commit d589ebf, the commit that closes the
+  transitions work (its changes since fd69983 are the startup bench's
+  count of clk edges and documents). It ran `make` and `make test` (33 model
+  checks, 233 pytest cases) and ended with SIGNOFF PASS on comp, jujrc and
+  ramp, every fault caught, and the same worst figure of every row of
+  jujrc.toml as run L to the digits printed below.
 - J: the same on commit 39ed695, with the earlier benches.
 - K: `signoff sim signoff/jujrc.toml edges --at sequence=1,2,3` on the circuit
   before the repairs (commit 8f91fa5, tt) and after them (commit 0a8f72c,
@@ -242,6 +248,14 @@ DRC, LVS and extraction a few seconds each. No run is longer than 5.3 minutes, s
 is the spec stage of jujrc.toml (1083 s) followed by its faults (549 s). The
 trim_high sessions remain the largest item (56 core-minutes), because each
 needs two start-ups of the high range, one at 27 C and one at the corner.
+
+Run Q, the closing run on commit d589ebf, took 1968 s (32.8 min) of wall time
+on the same idle machine and 180.4 core-minutes in 110 runs (tools/ci_cost.py
+on its build/signoff): trim_high 54.1, ramp 20.4, edges 18.3 and its fault
+17.9, model 14.3 and its fault 12.4, trim_low 12.6, jitter_high 11.2, osc 8.8
+and 2.8 for the typical run, jitter_low 3.0, startup 2.8, comp 1.3, the
+stability bench and its fault 0.4. Its jujrc spec stage took 1006 s and its
+faults 567 s.
 
 ### 2.2 Transient settings and their check
 
