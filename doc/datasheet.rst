@@ -175,9 +175,10 @@ limit allows.
 
 When en falls, the latch keeps the core enabled (its output core_en) until
 it is back in phase A, so the running high pulse completes and clk is then
-parked low. A timer, sized by hand for about 1.5 us, ends the wait if a ramp
-has stalled, for example with the reference lost. No stalled ramp has been
-simulated yet, so that time is an estimate. The range pin reaches the cells through a
+parked low. A timer ends the wait if a ramp has stalled, for example with
+the reference lost; in a transient of the latch alone it took 0.94 to
+1.18 us over the three sign-off corners. No stalled ramp has been simulated
+in the whole oscillator yet. The range pin reaches the cells through a
 latch that is transparent while en is high, so range may change while
 running, and a change made while en is low takes effect at the next enable.
 In the low range the high-range sinks feed a dummy diode, so a change to the
@@ -737,9 +738,13 @@ below stand in signoff/pending, which CI prints.
 * jujrc_ota, jujrc_vtoi and jujrc_latch are not drawn yet, so their
   configurations with the locked rows ota_phase_margin, trim_step and
   phase_gap do not exist.
-* The latch's stall timer, sized by hand for about 1.5 us, has never run in
-  a bench: no bench stalls a ramp after en falls, so the bound on the park
-  time with a lost reference is not shown.
+* The latch's stall timer (about 1.1 us, timed only in a transient of the
+  latch alone) has never run in a bench of the whole oscillator: no bench
+  stalls a ramp after en falls, so the bound on the park time with a lost
+  reference is not shown.
+* The settling time to within 1 % of the final frequency after enable is
+  not yet a figure; the rows read settled periods, and the first valid edge
+  is given instead.
 * The records of `make records`, `make model-agreement`, `make model-records`
   and `make jitter-check` have not been rerun on the repaired circuit, so
   sections 6.1, 6.5 to 6.7 and 7 name runs on the circuit before the repairs.

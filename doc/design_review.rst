@@ -15,6 +15,7 @@ listed in the README results table. The model and its bench were then
 read against the transistor records (findings M1 to M3). The whole
 oscillator was then run through enable, disable, range and trim changes
 (findings R9 to R13), and a plan for its repair was reviewed (T1 to T5).
+The repaired oscillator was reviewed again (findings R14 to R17).
 
 2 Findings on the plan
 ======================
@@ -319,9 +320,9 @@ repair (failure log, section 1.8).
      - Minor
      - The latch makes core_en, which stays high after en falls until the
        latch is back in phase A, and the OTA, converter and comparators run
-       from it, so the last high pulse is whole. A timer, sized by hand for about
-       1.5 us, ends a pulse whose ramp has stalled; no stalled ramp has been
-       simulated, so that time is not measured. A latch on range, transparent while en
+       from it, so the last high pulse is whole. A timer ends a pulse whose
+       ramp has stalled (0.94 to 1.18 us in transients of the latch alone);
+       no stalled ramp has been simulated in the whole oscillator. A latch on range, transparent while en
        is high, holds the range while en is low, so a change then never
        reaches the last pulse.
      - edges_short_pulse in sequences 1 and 2; the time from en falling to
@@ -405,7 +406,66 @@ specification's "no control logic". The table lists the five findings.
        34 minutes on 8 cores, about 95 minutes on 2.
      - The core-minutes and wall time of run L in the README.
 
-7 Open points
+7 Findings on the repaired transitions
+=====================================
+
+The repaired oscillator was read again, with runs of a lost and a stepped
+reference, the latch bench and the high range's settling. The table lists
+the four findings and what has been done about each so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The high-range frequency was read before the bias had settled (time
+       constant about 0.43 us, seven periods), so the high-range codes and
+       f_high_trimmed leaned 0.5 to 1.2 % low; default tolerances moved the
+       period with the step.
+     - Serious
+     - Done: every transient of the whole oscillator takes reltol 1e-4; the
+       trim search extrapolates over three windows and the osc, model, edges
+       and jitter benches read settled periods (failure log, section 1.9).
+       Open: the convergence runs at every corner and the settling time to
+       within 1 % as a datasheet figure.
+     - The old, new and reference runs of run P at tt, ss_cold and ff_hot
+       (README, section 2.2); the settling-time figure is missing.
+   * - R15
+     - The latch bench's own hold and sequence checks read 0 on the repaired
+       latch, and no row reads them.
+     - Moderate
+     - Open: the bench is to follow the repaired disable and state the supply
+       level from which the hold must work.
+     - Missing; the latch bench at the crossings prints the checks (README,
+       section 4).
+   * - R16
+     - A reference lost or stepped down while running gives runt pulses and
+       fast periods, because the comparators take vref directly while the
+       charging current follows it through the converter and the sink
+       filter.
+     - Serious
+     - Open: a threshold that follows vref through a low-pass of the same
+       time constant, and a bias loss that stops the latch only in clk's low
+       phase.
+     - Missing: sequence 4 of the edges bench and a -10 % step of vref.
+   * - R17
+     - The stall timer's pfets (W=0.42, L=20) sat in a kit bin whose Pclm is
+       negative at ss, fatal in plain ngspice and simulated without a word
+       under ng_nomodcheck; the timer has never run in the whole
+       oscillator; the bias detector has no hysteresis.
+     - Moderate
+     - Done: W=0.5, which passes a plain operating point at tt, ss_cold and
+       ff_hot (failure log, section 1.8). Open: the timer timed in the whole
+       oscillator, hysteresis on the detector.
+     - An operating point of the edges deck without ng_nomodcheck at each
+       sign-off corner; the whole-oscillator timing is missing.
+
+8 Open points
 =============
 
 The drawn wiring costs time at each ramp start. On the extracted ramp the

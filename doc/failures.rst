@@ -355,6 +355,21 @@ tt. Cause: with vbc parked at vss, its diode Mb conducted from vdd. Fix: a
 pfet in series with Mb, off while en is low. The supply current with en low
 then read 0.26 uA at tt in sequence 2.
 
+**Stall timer in a kit bin that fails the model check.** The stall timer's
+two series pfets (W=0.42, L=20) fall in a pfet_01v8 bin whose Pclm is
+-0.00102 at ss. Plain ngspice stops on it ("Fatal: Pclm = -0.00102272 is not
+positive", instance xdut.xlatch.xmt2, an operating point of the edges deck
+of run Q at ss_cold without ng_nomodcheck), while signoff's runs set
+ng_nomodcheck and simulated it at ss_cold with a non-physical channel-length
+modulation. Cause: the size was chosen for its current alone and never
+checked at ss without ng_nomodcheck. Fix: W=0.5, L=20. The same operating
+point then runs without a fatal message at tt, ss_cold and ff_hot. In
+scratch transients of the latch alone (en falls with both trips held, time
+to timeout_n falling), the timer took 1.21 / 1.32 / 1.07 us at tt / ss_cold
+/ ff_hot before (ss_cold with ng_nomodcheck) and 1.06 / 1.18 / 0.94 us
+after, still more than twice the longest running half period it must wait
+for. The timer has not yet run in the whole oscillator with a stalled ramp.
+
 1.9 Simulation settings and readings
 -------------------------------------
 
