@@ -196,10 +196,12 @@ and jujrc_ramp extracted from their layouts (capacitance only) and jujrc_ota,
 jujrc_vtoi and jujrc_latch as schematics with junction areas and wire
 estimates. Model figures come from the SystemVerilog model of section 7 with
 its parameters taken from those same extracted block benches. The runs are
-listed in the README. L is the CI run on a fresh clone of commit fd69983, on
-the circuit with the repairs of the transitions (section 5.3) and with
-benches that read every frequency from settled periods; run Q, the same on
-commit d589ebf, repeated its worst figures. The other runs
+listed in the README. S is the CI run on a fresh clone of commit 86f49a7, on
+the circuit with the repairs of the transitions (section 5.3) and the stall
+timer's pfets widened out of a kit bin that fails the model check at ss, with
+benches that read every frequency from settled periods. Runs L and Q, on the
+circuit before that widening, gave the same figures but for a few in the
+last digit shown. The other runs
 were made on the circuit of commit 4f1050c, before those repairs, and are
 named only for figures that were not repeated: R is `make records`, G `make
 model-agreement` and H `make model-records`. Trimmed figures cover five
@@ -254,12 +256,12 @@ every corner.
      - every corner, 5 samples
      - 1.959 to 2.019 MHz
      - extracted
-     - L
+     - S
    * - High range after trim
      - every corner, 5 samples
      - 15.56 to 16.29 MHz
      - extracted
-     - L
+     - S
 
 The trim is chosen at 27 C and 1.8 V, and the figure after trim is read at
 the corner's supply and temperature with the same code and mismatch draw.
@@ -283,22 +285,22 @@ code 16, clock load excluded.
      - tt / ss_cold / ff_hot
      - 113.2 / 103.7 / 129.5 uA
      - extracted
-     - L
+     - S
    * - Supply current, high range
      - tt / ss_cold / ff_hot
      - 211.5 / 192.8 / 243.4 uA
      - extracted
-     - L
+     - S
    * - Supply current with en low
      - tt / ss_cold / ff_hot
-     - 0.27 / 0.20 / 1.82 to 1.90 uA
+     - 0.27 / 0.22 to 0.23 / 1.80 to 1.88 uA
      - extracted
-     - L
+     - S
    * - vref current with en low
      - tt / ss_cold / ff_hot
      - 5.2e-05 to 5.6e-05 / 3.8e-05 to 4.2e-05 / 9.1e-05 to 9.5e-05 uA
      - extracted
-     - L
+     - S
 
 6.3 Start-up
 ------------
@@ -320,17 +322,17 @@ range) of the settled period.
      - tt / ss_cold / ff_hot
      - 2.07 / 2.37 / 2.24 us
      - extracted
-     - L
+     - S
    * - First valid edge after en, high range
      - tt / ss_cold / ff_hot
      - 2.04 / 2.16 / 1.83 us
      - extracted
-     - L
+     - S
    * - Bias settled after a supply ramp
      - tt / ss_cold / ff_hot
      - 0.33 / 0.44 / 0.24 us
      - extracted
-     - L
+     - S
 
 The gate bias of the charging sources settles from below through the sink
 filter, with a time constant of about 0.4 us at ss_cold in the high range, so
@@ -357,12 +359,12 @@ The duty cycle is that of clk at the clock load.
      - every corner, 5 samples
      - 49.74 to 50.69 %
      - extracted
-     - L
+     - S
    * - Duty cycle, high range, after trim
      - every corner, 5 samples
-     - 49.98 to 50.48 %
+     - 49.98 to 50.49 %
      - extracted
-     - L
+     - S
 
 6.5 Jitter
 ----------
@@ -385,12 +387,12 @@ credit for the noise reduction of the switched biasing.
      - tt / ss_cold / ff_hot
      - 270.8 / 238.4 / 313.8 ps rms
      - extracted
-     - L
+     - S
    * - Period jitter, high range
      - tt / ss_cold / ff_hot
      - 33.0 / 28.6 / 37.6 ps rms
      - extracted
-     - L
+     - S
    * - Accumulated jitter over 10\ :sup:`4` / 10\ :sup:`6` periods, low range
      - tt, code 16
      - 30.2 / 211.8 ns rms
@@ -458,7 +460,7 @@ interpolation in 1/I between them.
      - every corner, 5 samples
      - 4 to 27 / 6 to 26
      - extracted
-     - L
+     - S
 
 Every corner's target lies inside the code range in both ranges, with at
 least four codes in hand at each end for mismatch.
@@ -607,29 +609,29 @@ faster setting. The table gives the range over the three sequences.
      - Run
    * - Fastest period above the settled one, low range (limit 5 %)
      - tt / ss_cold / ff_hot
-     - 0.01 to 1.36 / 0.01 to 1.25 / 0.02 to 1.46 %
+     - 0.01 to 1.37 / 0.01 to 1.25 / 0.02 to 1.46 %
      - extracted
-     - L
+     - S
    * - Fastest period above the settled one, high range (limit 8 %)
      - tt / ss_cold / ff_hot
-     - 0.03 to 1.96 / 0.05 to 2.14 / 0.02 to 1.98 %
+     - 0.05 to 1.96 / 0.05 to 2.14 / 0.01 to 1.98 %
      - extracted
-     - L
+     - S
    * - Shortest pulse, share of the settled period (limit 45 %)
      - tt / ss_cold / ff_hot
-     - 48.9 to 49.9 / 48.8 to 49.9 / 48.9 to 49.9 %
+     - 48.9 to 49.9 / 48.8 to 49.9 / 48.9 to 49.8 %
      - extracted
-     - L
+     - S
    * - en rising to the first clk edge
      - tt / ss_cold / ff_hot
      - 0.96 to 1.44 / 1.11 to 1.64 / 0.83 to 1.25 us
      - extracted
-     - L
+     - S
    * - en falling to the clk park
      - tt / ss_cold / ff_hot
      - 17 to 138 / 22 to 189 / 11 to 89 ns
      - extracted
-     - L
+     - S
 
 The waveforms below show sequence 2 at tt (`make transitions` on commit
 fd69983).

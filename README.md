@@ -71,22 +71,23 @@ their layouts (capacitance only) and jujrc_ota, jujrc_vtoi and jujrc_latch as
 schematics with junction areas and wire estimates. That is what "extracted
 core" means in the table. The model rows compare the SystemVerilog model,
 whose parameters come from block benches on the same netlists, with the whole
-transistor oscillator at the same code. The figures come from run L, made on
-2026-12-25 on the circuit of commit 39ed695 (the repairs of the transitions)
-with the benches of commit fd69983, which read every frequency from settled
-periods:
+transistor oscillator at the same code. The figures come from run S, made on
+2026-12-25 on the circuit of commit 86f49a7 (the repairs of the transitions,
+with the stall timer's pfets widened out of a kit bin that fails the model
+check at ss) with benches that read every frequency from settled periods:
 
-- L: `.ci/run` on a fresh clone of commit fd69983 with ../shared beside it and
+- S: `.ci/run` on a fresh clone of commit 86f49a7 with ../shared beside it and
   an empty HOME, on this 8-core machine with nothing else running. It ran
   `make` and `make test` (33 checks of the model's testbench and 233 pytest
   cases passed) and `signoff run` on comp.toml, jujrc.toml and ramp.toml.
   Its verdicts and time are given at the end of this section.
-- Q: the same on a fresh clone of commit d589ebf, the commit that closes the
-  transitions work (its changes since fd69983 are the startup bench's
-  count of clk edges and documents). It ran `make` and `make test` (33 model
-  checks, 233 pytest cases) and ended with SIGNOFF PASS on comp, jujrc and
-  ramp, every fault caught, and the same worst figure of every row of
-  jujrc.toml as run L to the digits printed below.
+- L: the same on commit fd69983, on the circuit of commit 39ed695, before
+  the stall timer's pfets were widened. Its figures differ from run S only
+  in the last digit shown of a few edges figures, the high-range duty cycle
+  at ff_hot and the supply current with en low at ss_cold and ff_hot.
+- Q: the same on commit d589ebf (the startup bench's count of clk edges and
+  documents since fd69983), with the circuit of run L. It gave the same worst
+  figure of every row of jujrc.toml as run L.
 - J: the same on commit 39ed695, with the earlier benches.
 - K: `signoff sim signoff/jujrc.toml edges --at sequence=1,2,3` on the circuit
   before the repairs (commit 8f91fa5, tt) and after them (commit 0a8f72c,
@@ -105,46 +106,46 @@ the range over them. The edges rows cover sequences 1 to 3 at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| function_typ, function | at least 16 clean periods | 16 | 16 | 16 | L | met |
-| f_low_trimmed | 1.9 to 2.1 MHz | 1.976 to 2.010 | 1.977 to 2.019 | 1.959 to 1.978 | L | met |
-| f_high_trimmed | 14.72 to 17.28 MHz | 15.91 to 16.16 | 16.08 to 16.29 | 15.56 to 15.67 | L | met |
-| duty_low | 45 to 55 % | 49.77 to 50.64 | 49.74 to 50.69 | 49.77 to 50.66 | L | met |
-| duty_high | 45 to 55 % | 50.00 to 50.44 | 49.98 to 50.42 | 50.01 to 50.48 | L | met |
-| first_edge_low | at most 5 us | 2.07 | 2.37 | 2.24 | L | met |
-| first_edge_high | at most 5 us | 2.04 | 2.16 | 1.83 | L | met |
-| idd_high | at most 400 uA, tt | 211.5 | 192.8 (record) | 243.4 (record) | L | met |
-| jitter_low (steady-state estimate) | at most 400 ps | 270.8 | 238.4 | 313.8 | L | met |
-| jitter_low_stretch | at most 100 ps | 270.8 | 238.4 | 313.8 | L | missed, stretch |
-| jitter_high_stretch (steady-state estimate) | at most 25 ps | 33.0 | 28.6 | 37.6 | L | missed, stretch |
-| model_low (code 16) | at most 1.5 % | 0.24 | 0.13 | 0.40 | L | met |
-| model_high (code 16) | at most 1.5 % | 0.52 | 0.68 | 0.21 | L | met |
-| vtoi_phase_margin | at least 45 deg | 70.4 to 70.6 | 72.9 to 73.1 | 68.2 to 68.4 | L | met |
-| bias_startup | at most 3 us | 0.33 | 0.44 | 0.24 | L | met |
-| comp_delay_high | at most 3.5 ns | 3.14 | 3.15 | 2.97 | L | met |
-| ramp_skew | at most 10 % | 0.88 to 1.87 | 0.90 to 2.17 | 0.81 to 1.68 | L | met |
-| edges_fast_low | at most 5 % | 0.01 to 1.36 | 0.01 to 1.25 | 0.02 to 1.46 | L | met |
-| edges_fast_high | at most 8 % | 0.03 to 1.96 | 0.05 to 2.14 | 0.02 to 1.98 | L | met |
-| edges_short_pulse | at least 45 % | 48.9 to 49.9 | 48.8 to 49.9 | 48.9 to 49.9 | L | met |
+| function_typ, function | at least 16 clean periods | 16 | 16 | 16 | S | met |
+| f_low_trimmed | 1.9 to 2.1 MHz | 1.976 to 2.010 | 1.977 to 2.019 | 1.959 to 1.978 | S | met |
+| f_high_trimmed | 14.72 to 17.28 MHz | 15.91 to 16.16 | 16.08 to 16.29 | 15.56 to 15.67 | S | met |
+| duty_low | 45 to 55 % | 49.77 to 50.64 | 49.74 to 50.69 | 49.77 to 50.66 | S | met |
+| duty_high | 45 to 55 % | 50.00 to 50.44 | 49.98 to 50.42 | 50.01 to 50.49 | S | met |
+| first_edge_low | at most 5 us | 2.07 | 2.37 | 2.24 | S | met |
+| first_edge_high | at most 5 us | 2.04 | 2.16 | 1.83 | S | met |
+| idd_high | at most 400 uA, tt | 211.5 | 192.8 (record) | 243.4 (record) | S | met |
+| jitter_low (steady-state estimate) | at most 400 ps | 270.8 | 238.4 | 313.8 | S | met |
+| jitter_low_stretch | at most 100 ps | 270.8 | 238.4 | 313.8 | S | missed, stretch |
+| jitter_high_stretch (steady-state estimate) | at most 25 ps | 33.0 | 28.6 | 37.6 | S | missed, stretch |
+| model_low (code 16) | at most 1.5 % | 0.24 | 0.13 | 0.40 | S | met |
+| model_high (code 16) | at most 1.5 % | 0.52 | 0.68 | 0.21 | S | met |
+| vtoi_phase_margin | at least 45 deg | 70.4 to 70.6 | 72.9 to 73.1 | 68.2 to 68.4 | S | met |
+| bias_startup | at most 3 us | 0.33 | 0.44 | 0.24 | S | met |
+| comp_delay_high | at most 3.5 ns | 3.14 | 3.15 | 2.97 | S | met |
+| ramp_skew | at most 10 % | 0.88 to 1.87 | 0.90 to 2.17 | 0.81 to 1.68 | S | met |
+| edges_fast_low | at most 5 % | 0.01 to 1.37 | 0.01 to 1.25 | 0.02 to 1.46 | S | met |
+| edges_fast_high | at most 8 % | 0.05 to 1.96 | 0.05 to 2.14 | 0.01 to 1.98 | S | met |
+| edges_short_pulse | at least 45 % | 48.9 to 49.9 | 48.8 to 49.9 | 48.9 to 49.8 | S | met |
 
 The records below come from the same run, except the master shift.
 
 | Record | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| frequency at code 16, low range (osc) | 1.935 MHz | 1.614 MHz | 2.385 MHz | L |
-| frequency at code 16, high range (osc) | 15.60 MHz | 13.30 MHz | 18.73 MHz | L |
-| trimmed codes, low range | 16 to 19 | 24 to 27 | 4 to 8 | L |
-| trimmed codes, high range | 17 to 19 | 25 to 26 | 6 to 7 | L |
-| jitter terms, low range, one half (comparator, source, kT/C) | 115.7, 107.0, 16.6 ps | 95.7, 97.5, 14.3 ps | 141.8, 119.3, 19.5 ps | L |
-| jitter bench code, low and high range | 18, 17 | 25, 25 | 6, 6 | L |
+| frequency at code 16, low range (osc) | 1.935 MHz | 1.614 MHz | 2.385 MHz | S |
+| frequency at code 16, high range (osc) | 15.60 MHz | 13.30 MHz | 18.73 MHz | S |
+| trimmed codes, low range | 16 to 19 | 24 to 27 | 4 to 8 | S |
+| trimmed codes, high range | 17 to 19 | 25 to 26 | 6 to 7 | S |
+| jitter terms, low range, one half (comparator, source, kT/C) | 115.7, 107.0, 16.6 ps | 95.7, 97.5, 14.3 ps | 141.8, 119.3, 19.5 ps | S |
+| jitter bench code, low and high range | 18, 17 | 25, 25 | 6, 6 | S |
 | master_shift_pct (DR1), code 16, high range | 0.0025 % | 0.0013 % | 0.0023 % | M |
-| effective ramp capacitance, low range jitter bench | 2.207 pF | 2.441 pF | 2.005 pF | L |
-| supply current, low range, code 16 | 113.2 uA | 103.7 uA | 129.5 uA | L |
-| model / transistor frequency, code 16, low range | 1.9307 / 1.9354 MHz | 1.6124 / 1.6145 MHz | 2.3758 / 2.3853 MHz | L |
-| model / transistor frequency, code 16, high range | 15.675 / 15.594 MHz | 13.397 / 13.307 MHz | 18.766 / 18.727 MHz | L |
-| edges: en rising to the first clk edge, sequences 1 to 3 | 0.96 to 1.44 us | 1.11 to 1.64 us | 0.83 to 1.25 us | L |
-| edges: en falling to the clk park, sequences 1 to 3 | 17 to 138 ns | 22 to 189 ns | 11 to 89 ns | L |
-| edges: supply current with en low, 2.5 to 3 us after the disable | 0.27 uA | 0.20 uA | 1.82 to 1.90 uA | L |
-| edges: vref current with en low, 2.5 to 3 us after the disable | 52 to 56 pA | 38 to 42 pA | 91 to 95 pA | L |
+| effective ramp capacitance, low range jitter bench | 2.207 pF | 2.441 pF | 2.005 pF | S |
+| supply current, low range, code 16 | 113.2 uA | 103.7 uA | 129.5 uA | S |
+| model / transistor frequency, code 16, low range | 1.9307 / 1.9354 MHz | 1.6124 / 1.6145 MHz | 2.3758 / 2.3853 MHz | S |
+| model / transistor frequency, code 16, high range | 15.675 / 15.594 MHz | 13.397 / 13.307 MHz | 18.766 / 18.727 MHz | S |
+| edges: en rising to the first clk edge, sequences 1 to 3 | 0.96 to 1.44 us | 1.11 to 1.64 us | 0.83 to 1.25 us | S |
+| edges: en falling to the clk park, sequences 1 to 3 | 17 to 138 ns | 22 to 189 ns | 11 to 89 ns | S |
+| edges: supply current with en low, 2.5 to 3 us after the disable | 0.27 uA | 0.22 to 0.23 uA | 1.80 to 1.88 uA | S |
+| edges: vref current with en low, 2.5 to 3 us after the disable | 52 to 56 pA | 38 to 42 pA | 91 to 95 pA | S |
 
 The jitter figures are steady-state estimates from .noise on the extracted
 comparators and ramp, at the code that the trim search picks at each corner.
@@ -167,8 +168,8 @@ range_sinks_starved ties off the switch that feeds the high-range sinks into
 their dummy diode in the low range, as they were before the repair, and
 edges_fast_high catches it in sequence 1 (47.2 % fast at tt in a run P on a
 patched copy) while the oscillator still runs. The layout fault
-ramp_cap_swap is caught by LVS. Run L ran all four: the faults checks read
-PASS 3 of 3 items passed, 549 s, for jujrc (ota_miller_cap,
+ramp_cap_swap is caught by LVS. Run S ran all four: the faults checks read
+PASS 3 of 3 items passed, 551 s, for jujrc (ota_miller_cap,
 trim_bus_reversed and range_sinks_starved) and PASS 1 of 1 items passed, 3 s,
 for ramp (ramp_cap_swap).
 
@@ -249,13 +250,14 @@ is the spec stage of jujrc.toml (1083 s) followed by its faults (549 s). The
 trim_high sessions remain the largest item (56 core-minutes), because each
 needs two start-ups of the high range, one at 27 C and one at the corner.
 
-Run Q, the closing run on commit d589ebf, took 1968 s (32.8 min) of wall time
-on the same idle machine and 180.4 core-minutes in 110 runs (tools/ci_cost.py
-on its build/signoff): trim_high 54.1, ramp 20.4, edges 18.3 and its fault
-17.9, model 14.3 and its fault 12.4, trim_low 12.6, jitter_high 11.2, osc 8.8
-and 2.8 for the typical run, jitter_low 3.0, startup 2.8, comp 1.3, the
-stability bench and its fault 0.4. Its jujrc spec stage took 1006 s and its
-faults 567 s.
+Run Q, on commit d589ebf, took 1968 s (32.8 min) of wall time on the same
+idle machine and 180.4 core-minutes in 110 runs (tools/ci_cost.py on its
+build/signoff). Run S, the closing run on commit 86f49a7, took 2005 s
+(33.4 min) and 182.7 core-minutes in 110 runs: trim_high 55.1, ramp 18.9,
+edges 18.6 and its fault 17.1, model 14.5 and its fault 11.6, trim_low 14.4,
+jitter_high 11.9, osc 9.8 and 3.1 for the typical run, jitter_low 3.1,
+startup 2.9, comp 1.4, the stability bench and its fault 0.4. Its jujrc spec
+stage took 1048 s and its faults 551 s.
 
 ### 2.2 Transient settings and their check
 
@@ -355,7 +357,9 @@ MIM unit that the capm plate should shield, so the extracted ramp reads about
 
 These runs are too long for CI or are records only. The crossings and the
 trim without the double-counted MIM charge were run on 2026-12-25 on the
-repaired circuit with the benches of commit fd69983 (run N); the other
+repaired circuit with the benches of commit fd69983 (run N), before the
+stall timer's pfets were widened in commit 86f49a7, and were not repeated
+after it; the other
 records were run once on the circuit of commit 4f1050c, before the repairs of
 the transitions, on 2026-12-24 and 2026-12-25, and have not been repeated.
 
