@@ -100,8 +100,9 @@ The pins of the top cell jujrc are listed below.
      - frequency trim, frequency rises with the code; may change while running
    * - clk
      - out
-     - CMOS clock; every edge from the first after en rises to the park after
-       en falls is one the clocked logic may take (section 5.3)
+     - CMOS clock; every edge from the first after en rises with the supply
+       in range to the park after en falls is one the clocked logic may take
+       (section 5.3)
 
 4 Operating conditions
 ======================
@@ -148,9 +149,11 @@ from the unfiltered copy of the master once en rises, so the cascodes conduct
 from the start and the bias rises from below without overshoot. The latch
 holds phase A until a cascoded copy of the master current shows that the
 bias is up. The gate bias of the charging sources then settles through the
-sink filter, so the first periods are slow, never fast, and the first valid
-edge follows within the figures of section 6.3. Under a supply ramp with en
-tied high the same hold applies.
+sink filter, so in a start from en rising the first periods are slow, never
+fast, and the first valid edge follows within the figures of section 6.3.
+Under a supply ramp with en tied high the same hold applies, but it keeps the
+periods within tolerance only for a ramp that ends before the clock starts
+(section 5.3).
 
 5.2 Trim
 --------
@@ -168,10 +171,14 @@ corner.
 ---------------
 
 The oscillator gives only edges that the clocked logic may take, from the
-first edge after en rises, or after the supply ramps with en high, until clk
-is parked after en falls. No period is faster than the range's frequency
-tolerance above the settled frequency, and no pulse is shorter than the duty
-limit allows.
+first edge after en rises with the supply in range, until clk is parked after
+en falls. No period is faster than the range's frequency tolerance above the
+settled frequency, and no pulse is shorter than the duty limit allows. A
+supply ramp with en high slower than the 1 us of the benches fails this at
+ss_cold in both ranges: the clock starts below 1.7 V, and while vdd still
+rises and shortly after it stops, periods run faster than the tolerance
+because the charging bias lags the supply. Hold en low until the supply is in
+range; the first valid edge of section 6.3 then applies.
 
 When en falls, the latch keeps the core enabled (its output core_en) until
 it is back in phase A, so the running high pulse completes and clk is then
@@ -305,9 +312,12 @@ code 16, clock load excluded.
 6.3 Start-up
 ------------
 
-Start-up is read from en rising, or from a supply ramp with en high, to the
-first edge after which every period is within 5 % (low range) or 8 % (high
-range) of the settled period.
+Start-up is read from en rising with the supply in range to the first edge
+after which every period is within 5 % (low range) or 8 % (high range) of the
+settled period. The bias figure comes from a ramp of vdd from 0 V to its
+final value in 1 us with en tied high, in the low range at code 16: it is
+read from vdd crossing 90 % of its final value to the time after which the
+string's feedback node fb stays within 1 % of its final value.
 
 .. list-table::
    :header-rows: 1
@@ -328,7 +338,7 @@ range) of the settled period.
      - 2.04 / 2.16 / 1.83 us
      - extracted
      - S
-   * - Bias settled after a supply ramp
+   * - Bias settled after a 1 us supply ramp
      - tt / ss_cold / ff_hot
      - 0.33 / 0.44 / 0.24 us
      - extracted
@@ -336,10 +346,10 @@ range) of the settled period.
 
 The gate bias of the charging sources settles from below through the sink
 filter, with a time constant of about 0.4 us at ss_cold in the high range, so
-the first periods are slow and no period is fast (section 6.8). The supply
-current with en low is read 2.5 to 3 us after the disable, once the stall
-timer has run out. The low-range supply current includes about 42 uA that
-the high-range sinks pass into their dummy diode.
+in a start from en rising the first periods are slow and no period is fast
+(section 6.8). The supply current with en low is read 2.5 to 3 us after the
+disable, once the stall timer has run out. The low-range supply current
+includes about 42 uA that the high-range sinks pass into their dummy diode.
 
 6.4 Duty cycle
 --------------
@@ -592,11 +602,11 @@ sequences: (1) en rises in the low range, trim steps 16 to 15 and back with
 the bits a few ns apart, range goes high while running and en falls inside a
 high pulse; (2) en rises in the high range, range goes low while running, en
 falls inside a low-range high pulse, range is set high while en is low and en
-rises again 200 ns after it fell; (3) the supply ramps from 0 V with en high
-in the high range, range goes low while running and en falls. Every clk
-period from en rising to the park is held against the settled period of the
-range on the pin at its end, and a period that spans a change against the
-faster setting. The table gives the range over the three sequences.
+rises again 200 ns after it fell; (3) the supply ramps from 0 V in 1 us with
+en high in the high range, range goes low while running and en falls. Every
+clk period from en rising to the park is held against the settled period of
+the range on the pin at its end, and a period that spans a change against
+the faster setting. The table gives the range over the three sequences.
 
 .. list-table::
    :header-rows: 1

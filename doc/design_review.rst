@@ -298,10 +298,10 @@ repair (failure log, section 1.8).
        nanosecond. The bias detector copies the master through a
        cascode on vbc, trips near a third of full current and is cleared
        while the core is off. The bias now starts from below and settles
-       through the sink filter, so early periods are slow, never fast. The
-       planned bypass of the sink filter was tried with a 1.5 us timer and
-       not kept, because it passed the loop's settling overshoot to the sinks
-       (5.4 % fast at tt, sequence 3).
+       through the sink filter, so after en rises early periods are slow,
+       never fast. The planned bypass of the sink filter was tried with a
+       1.5 us timer and not kept, because it passed the loop's settling
+       overshoot to the sinks (5.4 % fast at tt, sequence 3).
      - edges_fast_low, edges_fast_high and edges_short_pulse at every corner
        in sequences 1 to 3; first_edge_low and first_edge_high.
    * - R10
@@ -410,8 +410,8 @@ specification's "no control logic". The table lists the five findings.
 =====================================
 
 The repaired oscillator was read again, with runs of a lost and a stepped
-reference, the latch bench and the high range's settling. The table lists
-the four findings and what has been done about each so far.
+reference, the latch bench, the high range's settling and a slow supply ramp.
+The table lists the five findings and what has been done about each so far.
 
 .. list-table::
    :header-rows: 1
@@ -464,6 +464,13 @@ the four findings and what has been done about each so far.
        oscillator, hysteresis on the detector.
      - An operating point of the edges deck without ng_nomodcheck at each
        sign-off corner; the whole-oscillator timing is missing.
+   * - R18
+     - A supply ramp with en high slower than 1 us gives fast periods at
+       ss_cold; the charging bias lags the supply.
+     - Moderate
+     - Documented: hold en low until the supply is in range (datasheet,
+       section 5.3).
+     - No bench runs it.
 
 8 Open points
 =============

@@ -62,7 +62,7 @@ layouts wherever they appear.
 | en | in | high runs the oscillator; after en falls the running high pulse completes, then clk is parked low and both capacitors are discharged |
 | range | in | low selects 2 MHz, high selects 16 MHz; may change while running, and a change while en is low takes effect at the next enable |
 | trim4 .. trim0 | in | frequency trim, frequency rises with the code; may change while running |
-| clk | out | CMOS clock; every edge from the first after en rises to the park after en falls is valid |
+| clk | out | CMOS clock; every edge from the first after en rises with the supply in range to the park after en falls is valid (datasheet, section 5.3) |
 
 ## 2 Results
 
