@@ -151,9 +151,9 @@ holds phase A until a cascoded copy of the master current shows that the
 bias is up. The gate bias of the charging sources then settles through the
 sink filter, so in a start from en rising the first periods are slow, never
 fast, and the first valid edge follows within the figures of section 6.3.
-Under a supply ramp with en tied high the same hold applies, but it keeps the
-periods within tolerance only for a ramp that ends before the clock starts
-(section 5.3).
+Under a supply ramp with en tied high the same hold applies, but the benches
+show it keeping the periods within tolerance only for a ramp that ends before
+the clock starts (section 5.3).
 
 5.2 Trim
 --------
@@ -174,11 +174,12 @@ The oscillator gives only edges that the clocked logic may take, from the
 first edge after en rises with the supply in range, until clk is parked after
 en falls. No period is faster than the range's frequency tolerance above the
 settled frequency, and no pulse is shorter than the duty limit allows. A
-supply ramp with en high slower than the 1 us of the benches fails this at
-ss_cold in both ranges: the clock starts below 1.7 V, and while vdd still
-rises and shortly after it stops, periods run faster than the tolerance
-because the charging bias lags the supply. Hold en low until the supply is in
-range; the first valid edge of section 6.3 then applies.
+supply ramp with en high slower than the 1 us of the benches is not covered,
+and a slow one fails this at ss_cold in both ranges: the clock starts below
+1.7 V, and while vdd still rises and shortly after it stops, periods run
+faster than the tolerance because the charging bias lags the supply. Hold en
+low until the supply is in range; the first valid edge of section 6.3 then
+applies.
 
 When en falls, the latch keeps the core enabled (its output core_en) until
 it is back in phase A, so the running high pulse completes and clk is then

@@ -465,8 +465,8 @@ The table lists the five findings and what has been done about each so far.
      - An operating point of the edges deck without ng_nomodcheck at each
        sign-off corner; the whole-oscillator timing is missing.
    * - R18
-     - A supply ramp with en high slower than 1 us gives fast periods at
-       ss_cold; the charging bias lags the supply.
+     - A slow supply ramp with en high gives fast periods at ss_cold; the
+       charging bias lags the supply.
      - Moderate
      - Documented: hold en low until the supply is in range (datasheet,
        section 5.3).
